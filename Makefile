@@ -1,0 +1,39 @@
+SHELL := /bin/bash
+export PDK ?= sky130A
+
+CELLS := warlume_d2v warlume_ea warlume_bias warlume_sink warlume_rsense
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
+CONFIG := signoff/warlume.toml
+
+.PHONY: all netlists channel test bench-test signoff check clean
+
+all: netlists rtl
+
+include mk/logic.mk
+include mk/schematics.mk
+
+netlists: $(NETLISTS)
+
+# xschem stops without a netlist where the home folder has no .xschem
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/xschem $(XSCHEM_HOME)
+	xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem $<
+	@test -s $@
+
+# main job: the whole channel from power-up at the typical corner
+channel: all
+	signoff sim $(CONFIG) channel --corner tt
+
+bench-test:
+	python3 tests/run_cases.py
+
+test: all schematics-check schematics-test logic-test bench-test
+
+signoff: all
+	signoff run $(CONFIG); status=$$?; echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

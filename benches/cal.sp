@@ -1,0 +1,39 @@
+* warlume cal: calibration at enable, then regulation at vref 100 mV with pwm high
+.param duty = 1
+.param period = 50u
+.param vref_volts = 0.1
+.param supply_start = 1
+.param t_ramp = 10n
+.param t_clk = 0.5u
+.param t_en = 2u
+.param t_rst = 0
+.param t_test = 72u
+.param code_force5 = 0 code_force4 = 0 code_force3 = 0 code_force2 = 0 code_force1 = 0 code_force0 = 0
+.csparam t_en = {t_en}
+
+.include $ROOT/benches/cosim/sequencer.spice
+.include $ROOT/spice/warlume.spice
+.include $ROOT/benches/channel_rig.inc
+.model warlume_cal_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/warlume_cal_cosim.vvp"] delay=500p
+
+.control
+set num_threads=1
+save v(xdut.xcore.kh) v(xdut.xcore.vdim) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 50n 92u 0 100n
+
+* residual after calibration, then the raw offset with code 0 forced
+meas tran residual_avg avg v(xdut.xcore.kh) from=66u to=71u
+meas tran vdim_avg avg v(xdut.xcore.vdim) from=66u to=71u
+meas tran raw_avg avg v(xdut.xcore.kh) from=87u to=92u
+meas tran vdim_raw_avg avg v(xdut.xcore.vdim) from=87u to=92u
+let residual_signed = residual_avg - vdim_avg
+let residual_offset_mv = abs(residual_signed) * 1000
+let residual_signed_mv = residual_signed * 1000
+let raw_offset_mv = (raw_avg - vdim_raw_avg) * 1000
+echo "residual_offset_mv = $&residual_offset_mv"
+echo "residual_signed_mv = $&residual_signed_mv"
+echo "raw_offset_mv = $&raw_offset_mv"
+let t_read = 71u
+.endc
+.include $ROOT/benches/readout.ctl
+.end

@@ -1,0 +1,37 @@
+* warlume dim: sense error after enable from the settled filter, 20 periods of 20 kHz pwm
+.param vdim_mv = 100
+.param duty = {vdim_mv / 200}
+.param period = 50u
+.param vref_volts = 0.2
+.param supply_start = 1
+.param t_ramp = 10n
+.param t_clk = 0.5u
+.param t_en = 5u
+.param t_rst = 0
+.param t_test = 1
+.param code_force5 = 0 code_force4 = 0 code_force3 = 0 code_force2 = 0 code_force1 = 0 code_force0 = 0
+.csparam t_en = {t_en}
+
+.include $ROOT/benches/cosim/sequencer.spice
+.include $ROOT/spice/warlume.spice
+.include $ROOT/benches/channel_rig.inc
+.model warlume_cal_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/warlume_cal_cosim.vvp"] delay=500p
+
+.control
+set num_threads=1
+save v(xdut.xcore.kh) v(vrefn) v(vref) v(xdut.xcore.vdim) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+let t_stop = 20 * period
+tran 50n $&t_stop 0 100n
+let t_from = 19 * period
+let t_read = t_stop - 0.1u
+
+* vdim at the same pwm phase before enable and two periods later
+let t_two = 2 * period
+meas tran vdim_start find v(xdut.xcore.vdim) at=0
+meas tran vdim_after find v(xdut.xcore.vdim) at=$&t_two
+let vdim_step_mv = (vdim_after - vdim_start) * 1000
+echo "vdim_step_mv = $&vdim_step_mv"
+.endc
+.include $ROOT/benches/sense.ctl
+.include $ROOT/benches/readout.ctl
+.end

@@ -1,0 +1,31 @@
+* warlume line: led current at 20 mA as the sink drain moves from 0.5 to 5 V
+.param vref_volts = 0.2
+.param r_led = 0.01
+.csparam vref_volts = {vref_volts}
+.include $ROOT/spice/warlume.spice
+.include $ROOT/benches/core_rig.inc
+vjoin out gate 0
+
+.control
+set num_threads=1
+save i(vled) v(cath)
+
+* vref trimmed so that the sink carries exactly 20 mA at the start of the sweep
+alter vled dc = 0.5
+op
+let vref_target = vref_volts * 0.02 / (-i(vled))
+alter vrefsrc dc = $&vref_target
+
+dc vled 0.5 5.0 0.05
+let led_current = -i(vled)
+meas dc current_low find led_current at=0.5
+meas dc current_high find led_current at=4.99
+let shift = abs(led_current - current_low) / current_low * 100
+meas dc current_shift_pct max shift
+let current_low_ma = current_low * 1000
+let end_shift_pct = (current_high - current_low) / current_low * 100
+echo "current_shift_pct = $&current_shift_pct"
+echo "current_low_ma = $&current_low_ma"
+echo "end_shift_pct = $&end_shift_pct"
+.endc
+.end

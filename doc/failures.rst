@@ -1,0 +1,66 @@
+Design failures
+===============
+
+Each entry gives what went wrong, its cause and its fix.
+
+Sequencer and co-simulation
+---------------------------
+
+Co-simulated outputs shifted by one bit
+   The wrapper's output vector was 17 bits wide for 18 outputs, so Icarus dropped bias_en
+   and every later output moved up one place (a residual of -31 LSB). The width is now 18,
+   and tests/logic/warlume_seq_check.spice fails on any bit-order error.
+
+Second analysis hangs with Icarus
+   With ``simulation="ivlng"`` a second analysis in the same ngspice process never finishes.
+   A deck that ran an operating-point sweep ahead of the transient (to preset the dimming
+   filter) stopped at zero CPU. The channel benches now run exactly one analysis: the filter
+   is brought to its settled state by the operating point of the transient itself
+   (benches/settled_start.inc).
+
+Missing co-simulation object hangs ngspice
+   d_cosim with a missing ``.vvp`` waits at zero CPU after "Unable to open input file". The
+   logic test runner checks that the file exists and bounds ngspice with a time-out.
+
+hold low at the operating point
+   d_cosim drives every output low until Icarus first reports, so the operating point saw
+   hold low and the sink gate free. hold now leaves the wrapper inverted and is inverted back
+   on the instance, so it is high from the first operating point.
+
+``.if`` blocks break the kit's parameters
+   A deck holding any ``.if`` block (tried as a switch between a held-in-reset stand-in and
+   the co-simulated sequencer) loses the kit's resistor parameters ("Undefined parameter
+   [rrdl]"). The benches hold no ``.if``.
+
+``set`` and ``alterparam`` in an included control block run at parse time
+   Lines of a ``.control`` block read through ``.include`` that start with ``set`` or
+   ``alterparam`` are executed while the deck is read, before any analysis, so their
+   ``$&`` values are empty. Shared control fragments in benches/ use ``let``, ``meas`` and
+   ``echo`` only, and the decks keep ``set`` and ``alterparam`` in their own blocks.
+
+Blocks
+------
+
+nfet_g5v0d10v5 has no bin for a wide device
+   A single sink device of W = 6,000 um stopped with "could not find a valid modelname",
+   because ngspice picks the bin by the total width and the widest bin ends at 1,010 um. The
+   sink is ten separate devices of 1,000 um.
+
+Kit diode loses current at its anode
+   The kit diodes carry rs = 9e-10 ohm, which ngspice turns into a conductance of area / rs
+   (about 2e13 S for 18,600 um2). Current on the anode node was lost at the 1e-3 level, so
+   the cathode and the sense current differed by 0.6 to 2%. A series resistor did not cure
+   it. The p-well to deep n-well diode of the sink is left out of the schematic (its effect
+   is 0.3 nA at 85 C and a few pF on a 10 ohm node), and the deep n-well to substrate diode
+   stays with its anode on vss.
+
+Filter preset from the lumped formula
+   Presetting mid and vdim from a lumped two-section formula left a dip of about 8.5 uV at
+   tt within the 20-period window, because the resistors' distributed capacitance delays mid
+   by about 140 ns. The dip is below 1% of the sense-error limit and is accepted in the
+   channel benches.
+
+Headroom with the sense resistor at its high corner
+   An 8,000 um sink gave 162 mV of headroom once the sense resistor's high corner and its
+   metal straps were included. The sink went to 10,000 um and the straps were widened,
+   giving 177 mV against a 1.42 V ceiling.
