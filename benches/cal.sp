@@ -5,6 +5,7 @@
 .param supply_start = 1
 .param t_ramp = 10n
 .param t_clk = 0.5u
+.param t_clk_stop = 1
 .param t_en = 2u
 .param t_rst = 0
 .param t_test = 72u

@@ -5,6 +5,7 @@
 .param supply_start = 0
 .param t_ramp = 20u
 .param t_clk = 0.5u
+.param t_clk_stop = 1
 .param t_en = 0
 .param t_rst = 25u
 .param t_test = 1

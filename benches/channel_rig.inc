@@ -28,7 +28,7 @@ ven_u en_u 0 pulse(0 1 {t_en} 5n 5n 1 2)
 vrst_u rst_u 0 pulse(0 1 {t_rst} 5n 5n 1 2)
 vtest_u test_u 0 pulse(0 1 {t_test} 5n 5n 1 2)
 bpwm pwm_d 0 v = v(pwm_u) * v(vdd_s)
-bclk clk_d 0 v = v(clk_u) * v(vdd_s)
+bclk clk_d 0 v = v(clk_u) * v(vdd_s) * (time < {t_clk_stop} ? 1 : 0)
 ben en_d 0 v = v(en_u) * v(vdd_s)
 brst rst_d 0 v = v(rst_u) * v(vdd_s)
 btest test_d 0 v = v(test_u) * v(vdd_s)

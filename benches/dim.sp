@@ -7,6 +7,8 @@
 .param t_ramp = 10n
 .param t_clk = 0.5u
 .param t_en = 5u
+* the clock stops in its low phase once done is set; the channel and iq benches keep it running
+.param t_clk_stop = {t_en + 60.2u}
 .param t_rst = 0
 .param t_test = 1
 .param code_force5 = 0 code_force4 = 0 code_force3 = 0 code_force2 = 0 code_force1 = 0 code_force0 = 0
@@ -25,10 +27,11 @@ tran 50n $&t_stop 0 100n
 let t_from = 19 * period
 let t_read = t_stop - 0.1u
 
-* vdim at the same pwm phase before enable and two periods later
+* vdim against kl at the same pwm phase before enable and two periods later
 let t_two = 2 * period
-meas tran vdim_start find v(xdut.xcore.vdim) at=0
-meas tran vdim_after find v(xdut.xcore.vdim) at=$&t_two
+let vdim_kelvin = v(xdut.xcore.vdim) - v(vrefn)
+meas tran vdim_start find vdim_kelvin at=0
+meas tran vdim_after find vdim_kelvin at=$&t_two
 let vdim_step_mv = (vdim_after - vdim_start) * 1000
 echo "vdim_step_mv = $&vdim_step_mv"
 .endc

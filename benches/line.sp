@@ -16,7 +16,7 @@ op
 let vref_target = vref_volts * 0.02 / (-i(vled))
 alter vrefsrc dc = $&vref_target
 
-dc vled 0.5 5.0 0.05
+dc vled 0.5 5.0 0.25
 let led_current = -i(vled)
 meas dc current_low find led_current at=0.5
 meas dc current_high find led_current at=4.99

@@ -70,12 +70,14 @@ def build():
 
     sheet.group(f"capacitors, {PAIRS} stacked 30x30 pairs a node, about 50 pF", columns=PAIRS // 2)
     sheet.text("30x30 is the largest mim unit. m3_1 top and m3_2 bottom share m4 on the node, "
-               "so m3 and m5 on vss shield it.")
+               "so m3 and m5 on vrefn shield it.")
+    sheet.text("The caps return to vrefn, not vss, so that the filter holds its voltage against kl "
+               "when the led current lifts kl by a few mV at enable.")
     for net in ("mid", "vdim"):
         for _ in range(PAIRS):
-            sheet.mim_cap("cap_mim_m3_1", net, "vss", CAP_W, CAP_L)
+            sheet.mim_cap("cap_mim_m3_1", net, "vrefn", CAP_W, CAP_L)
         for _ in range(PAIRS):
-            sheet.mim_cap("cap_mim_m3_2", "vss", net, CAP_W, CAP_L)
+            sheet.mim_cap("cap_mim_m3_2", "vrefn", net, CAP_W, CAP_L)
 
     sheet.group("estimated wire loads")
     sheet.wire_load("n0", "10f", name="C100")
