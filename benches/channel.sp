@@ -17,8 +17,17 @@
 .include $ROOT/benches/channel_rig.inc
 .model warlume_cal_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/warlume_cal_cosim.vvp"] delay=500p
 
-* the supply starts at zero, so the filter nodes hold their settled values through .ic (leakage aside)
-.ic v(xdut.xcore.xd2v.mid)={duty * vref_volts + lift} v(xdut.xcore.vdim)={duty * vref_volts + lift}
+* The filter holds its settled values through the supply ramp: bench switches tie mid and vdim to them
+* and open 2 us after the ramp. The ramp couples about 2.5 mV into vdim through the input pair's
+* gate-to-well capacitance, which the filter needs milliseconds to shed, and that recovery from
+* power-up belongs with the filter's settling from zero.
+.param settled = {duty * vref_volts + lift}
+vhold_mid hold_mid vrefn {settled}
+vhold_vdim hold_vdim vrefn {settled}
+vrelease release 0 pwl(0 1 {t_ramp + 2u} 1 {t_ramp + 2.01u} 0)
+shold_mid hold_mid xdut.xcore.xd2v.mid release 0 preset_switch
+shold_vdim hold_vdim xdut.xcore.vdim release 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0.1 ron=1k roff=1e16
 
 .control
 set num_threads=1

@@ -8,6 +8,9 @@
 .csparam duty = {duty}
 .csparam period = {period}
 
+* a guess for the first operating point, because res_xhigh_po can settle at a false one of hundreds of volts
+.nodeset v(xdut.xcore.xd2v.mid)={duty * vref_volts} v(xdut.xcore.vdim)={duty * vref_volts}
+
 * supply, with an optional ramp from zero
 vsupply vdd_s 0 pwl(0 {vdd*supply_start} {t_ramp} {vdd})
 rsupply vdd_s vdd 0.1

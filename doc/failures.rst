@@ -27,6 +27,12 @@ hold low at the operating point
    hold low and the sink gate free. hold now leaves the wrapper inverted and is inverted back
    on the instance, so it is high from the first operating point.
 
+Time reversal in the Icarus shim
+   ngspice can step back a few picoseconds after the digital side has advanced, and the
+   Icarus shim prints an error for any step back longer than one unit of time precision. At
+   1 ps precision this voided 10 of 60 runs at ss_cold (steps back of 4 to 25 ps). The
+   sequencer and its wrapper now use a precision of 1 ns.
+
 ``.if`` blocks break the kit's parameters
    A deck holding any ``.if`` block (tried as a switch between a held-in-reset stand-in and
    the co-simulated sequencer) loses the kit's resistor parameters ("Undefined parameter
@@ -38,8 +44,31 @@ hold low at the operating point
    ``$&`` values are empty. Shared control fragments in benches/ use ``let``, ``meas`` and
    ``echo`` only, and the decks keep ``set`` and ``alterparam`` in their own blocks.
 
+DC sweeps slow under the sign-off command
+   The sign-off command runs ngspice with ngbehavior=hsa. In that mode each point of a dc
+   sweep of the channel core took about 1,000 Newton iterations against 22 without it (line
+   bench: 124 s against 2 s of analysis). The line and headroom sweeps now use 19 and 73
+   points, and the headroom bench forces the amplifier output with a bench source instead of
+   sweeping its input through the open-loop gain.
+
 Blocks
 ------
+
+Filter capacitors returned to vss
+   The dimming filter's capacitors went to vss while its input switches between vref and
+   vrefn, which is tied to kl. At enable the LED current lifts kl by 1.4 mV at 10 mA (pgnd
+   and strap resistance), and vdim followed with the filter's 1.3 ms time constant, leaving
+   -0.82 mV of sense error after 20 periods (bench dim, tt, 100 mV). The capacitors now
+   return to vrefn, so the filter holds vdim against kl, and the error from the filter fell to
+   0.02 mV.
+
+Supply ramp couples into vdim
+   The input pair's n-well sits on vdd, so a supply ramp from zero couples about 2.5 mV into
+   vdim through the gate-to-well capacitance, and the filter needs milliseconds to shed it.
+   Tying the well to the pair's source removes the ramp term but moves 0.8 mV onto vdim at
+   every enable, which matters more. The well stays on vdd, and the channel bench holds the
+   filter at its settled values through the ramp (recovery from power-up is a record of the
+   model).
 
 nfet_g5v0d10v5 has no bin for a wide device
    A single sink device of W = 6,000 um stopped with "could not find a valid modelname",
@@ -59,6 +88,17 @@ Filter preset from the lumped formula
    tt within the 20-period window, because the resistors' distributed capacitance delays mid
    by about 140 ns. The dip is below 1% of the sense-error limit and is accepted in the
    channel benches.
+
+Output ceiling at ss, -40 C and 1.62 V
+   The amplifier's gain falls below 80 dB above 1.34 V at ss, -40 C and 1.62 V, while the
+   sink gate needs 1.25 V at 20 mA, which leaves 91 mV of the 150 mV asked. The PMOS
+   cascode of the output branch is not boosted, and its output resistance falls as the
+   output nears the rail. Open.
+
+False operating point at full duty
+   One mismatch sample of bench dim at 200 mV started from an operating point with vdim at
+   139 V (res_xhigh_po's voltage coefficient). The channel rig now gives mid and vdim a
+   .nodeset at their expected values.
 
 Headroom with the sense resistor at its high corner
    An 8,000 um sink gave 162 mV of headroom once the sense resistor's high corner and its

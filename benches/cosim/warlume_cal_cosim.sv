@@ -1,4 +1,7 @@
-`timescale 1ns/1ps
+`timescale 1ns/1ns
+
+// precision of 1 ns: ngspice may step back a few ps after the digital side has advanced, and the
+// Icarus shim reports any step back longer than one precision unit as an error
 
 // d_cosim maps the first node of each bracket list to the most significant bit of
 // the vector, so the concatenations below follow the node order of the instance.

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification,
+the plan and the limits. Each finding below was shown with a failing case, and the plan was
+changed where it held. A second reading of the plan added cases S1 to S3. The last column
+names the test or run that now covers each case; bench names refer to signoff/warlume.toml,
+and figures quoted elsewhere come from those runs on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A 4.2 mV offset with a 0.5 mV LSB flips first at code 9, but the flip register is read
+       one edge late, so code 10 is held and the residual after the half step is -0.55 mV
+       (up to -1.5 LSB in general).
+     - serious
+     - The sequencer holds the code one below the code applied when the registered flip
+       arrives, and registers the sign a cycle before counting.
+     - tests/logic: held code equals the first flipping code for flips at codes 0, 1, 15, 16
+       and 31, both signs. Rows residual_offset and cal_time (bench cal).
+   * - R2
+     - Enabling at vdim = 200 mV moves inn from kh = 0 V onto vdim and turns the input
+       devices on, drawing 70 to 200 fF x 0.2 V from the last 50 pF. vdim drops 0.3 to 0.8 mV
+       and recovers with the filter's 1.3 to 2 ms mode, which the cal bench cannot see.
+     - serious
+     - The loop runs uncalibrated for the settling cycles, so inn moves only by the raw offset
+       when the short closes. Charge drawn from vdim at enable and at each mode change is
+       budgeted at 5 fC.
+     - Bench dim enables inside the run from the settled filter and prints vdim_step_mv, the
+       change of vdim against kl over two periods from enable.
+   * - R3
+     - At 20 mA with cath moving from 0.5 to 5 V the impact-ionisation current (6 to 8% of
+       the drain current in the kit's model) leaves through the body to vss and bypasses the
+       sense resistor, so the LED current rises by 6 to 19%.
+     - serious
+     - The sink sits in an isolated p-well over deep n-well with its body on src, so the
+       current returns through the sense resistor and is regulated.
+     - Bench line reads the current at cath. The sink schematic ties every body to src.
+   * - R4
+     - At ss, -40 C and 1.62 V with 20 mA the sink needs Vgs near 1 V, and a 1.32 V ceiling
+       would need about 10^5 um of sink and 80 pF of gate.
+     - serious
+     - Output ceiling of at least 1.42 V (top PMOS Vdsat at most 0.1 V) and body on src.
+     - Bench headroom at every corner. The ceiling is the highest output at which the
+       open-loop gain still reaches 80 dB.
+   * - R5
+     - A whole-channel run from a vdd ramp with vdim at 0 needs 6 to 14 ms of simulated time
+       to settle within 0.1 mV, far over its CPU budget.
+     - serious
+     - The channel bench presets both filter nodes. Settling from zero belongs to the model.
+     - Bench channel, with both nodes preset.
+   * - R6
+     - With vdd ramping and en already high, an edge-started sequencer never calibrates, and
+       code, hold and done power up at random.
+     - serious
+     - A chip reset pin rst_n, and a sequencer that starts on the synchronised level of en.
+     - tests/logic power-up case with en high. Bench channel ramps vdd with en high and
+       releases rst_n after the ramp (rows function_tt and function).
+   * - R7
+     - A PTAT unit current gives an LSB of 0.39 mV at ss, -40 C, so 31 codes reach 12 mV. A
+       13 mV offset never flips, and the half step then goes the wrong way (1.1 mV left with
+       done high).
+     - serious
+     - The unit current follows the input pair's gm, and the half cell goes with the held
+       direction when code 31 never flips.
+     - Bench trim prints the LSB and the range at every corner (rows trim_lsb, trim_range).
+       tests/logic no-flip cases.
+   * - R8
+     - At 20 mA, ff, 85 C and cath 5.5 V the source follower bootstraps Cgs, so the gate
+       shows about half its capacitance and the crossover is 2 to 2.4 times the plan's.
+       Non-dominant poles at 4 f_c leave 45 to 50 degrees.
+     - serious
+     - f_c computed with Cgd + Cgb + (1 - beta) Cgs, and non-dominant poles at 6 f_c or more.
+       The pass switch adds no pole.
+     - Bench loop at 1, 5 and 20 mA at every corner with cath at the corner's vcath.
+   * - R9
+     - At 1 mA, ff, 85 C the gate sits near 0.5 V, below the window where 80 dB was asked for,
+       so the error is 0.5 V over the gain.
+     - moderate
+     - 80 dB from 0.45 to 1.3 V.
+     - Bench dim at 10 mV at ff_hot. Bench headroom prints the gain at the gate.
+   * - R10
+     - The late-decision rule allowed Cout/gm up to 100 ns, which gives 89 mV.
+     - moderate
+     - About 25 fF on the internal output against 0.28 mS (0.09 ns at ff, 85 C).
+     - Bench cal rows. The amplifier schematic notes the node's capacitance.
+   * - R11
+     - A forced test code stays in the only code register after test mode is left, so done
+       stays high with the wrong code until en toggles.
+     - moderate
+     - Separate calibrated and forced registers. The DAC takes test_code only while
+       test_mode and test_force are high.
+     - tests/logic force, release and return of the calibrated code.
+   * - S1
+     - Calibration at enable with PWM starting together finds the code at vdim near 0 and uses
+       it at 200 mV. If the trimmed input mismatch depends on the common mode, part of the
+       trim returns as error.
+     - moderate
+     - The DAC is referred to the input pair's gm through the same resistor type, so the
+       trimmed offset does not move with the tail's headroom.
+     - Bench trim emulates a calibration at vdim 10 mV and reads the residual at 200 mV
+       (row held_code_dimming, four samples a corner).
+   * - S2
+     - Presetting the filter nodes to the ideal D x 200 mV hides leakage into vdim (75 pA
+       gives -1.5 mV settled), and presetting mid to its mean at a PWM edge adds about 0.5 mV
+       to vdim after 1 ms.
+     - serious
+     - The channel benches start from the circuit's own settled state: the operating point is
+       taken with the filter driven at its mean (leakage included), and the run starts at the
+       PWM phase where mid and vdim stand equally above their means.
+     - benches/settled_start.inc, with tests/cases/settled_*.sp (75 pA through 20 Mohm, one
+       period returns to the start within 0.5 uV). Bench dim.
+   * - S3
+     - With the LSB allowed anywhere from 0.45 to 0.6 mV, a code held at -40 C trims up to
+       1 mV more after 40 C of warming, and 3 mV at 85 C, with no new calibration.
+     - serious
+     - The LSB is set by vref and a resistor ratio, so it holds over temperature. The drift of
+       a held code is a row of its own.
+     - Bench trim applies the code and half bit found at the corner's temperature at the other
+       end of the range (row held_code_temperature, four samples a corner).
