@@ -30,8 +30,13 @@ bench-test:
 
 test: all schematics-check schematics-test logic-test bench-test
 
+# every configuration in signoff/, whole; the limits files are included by them
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run $(CONFIG); status=$$?; echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff
 

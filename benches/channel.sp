@@ -17,7 +17,7 @@
 .include $ROOT/benches/channel_rig.inc
 .model warlume_cal_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/warlume_cal_cosim.vvp"] delay=500p
 
-* The filter holds its settled values through the supply ramp: bench switches tie mid and vdim to them
+* the filter holds its settled values through the supply ramp: bench switches tie mid and vdim to them
 * and open 2 us after the ramp. The ramp couples about 2.5 mV into vdim through the input pair's
 * gate-to-well capacitance, which the filter needs milliseconds to shed, and that recovery from
 * power-up belongs with the filter's settling from zero.

@@ -1,5 +1,5 @@
 * settled start of the dimming filter
-* The run starts a time start_offset into a pwm high phase, where mid and vdim stand above their
+* the run starts a time start_offset into a pwm high phase, where mid and vdim stand above their
 * means by the same small amount, lift. The operating point is taken with pwm high and vref at
 * duty * vref + lift, so both nodes settle there, leakage included, and vref steps to its value at
 * 1 ns. First-order mid with vdim held; filter_r and filter_c are the nominal sections.

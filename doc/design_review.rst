@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification,
 the plan and the limits. Each finding below was shown with a failing case, and the plan was
 changed where it held. A second reading of the plan added cases S1 to S3. The last column
-names the test or run that now covers each case; bench names refer to signoff/warlume.toml,
-and figures quoted elsewhere come from those runs on the schematic.
+names the test or run that now covers each case; bench names refer to signoff/warlume.toml.
+The figures of those runs are in the README, all from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -103,8 +103,8 @@ and figures quoted elsewhere come from those runs on the schematic.
        it at 200 mV. If the trimmed input mismatch depends on the common mode, part of the
        trim returns as error.
      - moderate
-     - The DAC is referred to the input pair's gm through the same resistor type, so the
-       trimmed offset does not move with the tail's headroom.
+     - The code found near 0 V is held at 200 mV in a row of its own. The tail is a bank of
+       long-channel units, so its current, and with it gm, moves little over the input range.
      - Bench trim emulates a calibration at vdim 10 mV and reads the residual at 200 mV
        (row held_code_dimming, four samples a corner).
    * - S2
@@ -121,7 +121,36 @@ and figures quoted elsewhere come from those runs on the schematic.
      - With the LSB allowed anywhere from 0.45 to 0.6 mV, a code held at -40 C trims up to
        1 mV more after 40 C of warming, and 3 mV at 85 C, with no new calibration.
      - serious
-     - The LSB is set by vref and a resistor ratio, so it holds over temperature. The drift of
+     - The DAC unit current is vref over a resistor of the same type as the bias resistor that
+       sets the input pair's gm, so the LSB goes as vref times a resistor ratio. The drift of
        a held code is a row of its own.
      - Bench trim applies the code and half bit found at the corner's temperature at the other
        end of the range (row held_code_temperature, four samples a corner).
+
+Changes since the review
+------------------------
+
+The first cut moved away from the plan in the points below. They have not had a review of
+their own yet, and the pending list says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - change
+     - reason
+   * - The trim DAC's unit current is (vref - vrefn) over a res_high_po resistor, set by a
+       small regulating amplifier inside warlume_ea, which gains the pins vref and vrefn.
+     - The bias holds the input pair's gm times R flat, so the LSB follows vref and a
+       resistor ratio over process and temperature (S3).
+   * - The DAC reference resistor returns to vrefn, so kl carries about 0.72 uA.
+     - Returned to vss it would see kl rise with the LED current, and the LSB found at enable
+       (no LED current) would differ from the LSB in regulation by about 1.4% at 20 mA, an
+       estimate from kl's rise of about 2.9 mV. Through the tap's metal the 0.72 uA shifts kl
+       by an estimated 20 uV.
+   * - The filter capacitors return to vrefn rather than vss.
+     - The filter then holds vdim against kl when the LED current lifts kl at enable.
+   * - warlume_ea gains an enable pin (tied to bias_en), a half-cell polarity pin hpol, and the
+       test switch from kh to atest.
+     - Without the enable the DAC reference self-biased at 3.9 uA with the bias off. hpol lets
+       the half cell go with the held direction when code 31 never flips (R7).

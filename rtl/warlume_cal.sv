@@ -62,13 +62,13 @@ module warlume_cal (
   assign next_cycle = cycle + 6'd1;
 
   // a flip shows as det equal to pol, because det reads !cmp while cal is high
-  // Judging starts at edge 12 because pol and the detector register both sample det at
+  // judging starts at edge 12 because pol and the detector register both sample det at
   // edge 10, and a metastable det could otherwise split them into a false flip.
   assign flip = searching && advance && (next_cycle >= FIRST_JUDGE_EDGE)
                 && (det_sampled == trim_pol);
 
   // sequence counter
-  // The counter restarts at 1 because the synchroniser's second stage rises at edge 1,
+  // the counter restarts at 1 because the synchroniser's second stage rises at edge 1,
   // so the counter then equals the number of the last edge.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -107,7 +107,7 @@ module warlume_cal (
   end
 
   // detector register
-  // The code under test is registered with its detector sample, so a flip seen one
+  // the code under test is registered with its detector sample, so a flip seen one
   // edge late holds the code that caused it rather than the code now applied.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin

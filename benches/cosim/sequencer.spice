@@ -1,5 +1,5 @@
 * calibration sequencer, co-simulated in Icarus
-* The deck defines the .param vdd and the model warlume_cal_model (d_cosim, ivlng).
+* the deck defines the .param vdd and the model warlume_cal_model (d_cosim, ivlng).
 
 .subckt warlume_seq clk en rst_n det test_mode test_force
 + test_code5 test_code4 test_code3 test_code2 test_code1 test_code0
@@ -7,7 +7,7 @@
 + code5 code4 code3 code2 code1 code0 vdd vss
 
 * inputs, referred to vss
-* One threshold at half the supply, so no edge passes through unknown, which
+* one threshold at half the supply, so no edge passes through unknown, which
 * Icarus would take as an extra clock edge.
 ainputs [%vd(clk vss) %vd(en vss) %vd(rst_n vss) %vd(det vss)
 + %vd(test_mode vss) %vd(test_force vss)

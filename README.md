@@ -19,9 +19,28 @@ This is a first cut on transistors: every analog block is a schematic, the seque
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists), from the named bench of signoff/warlume.toml run by `signoff run` at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, cath 0.5 V) and ff_hot (ff, 1.98 V, 85 C, cath 5.5 V). Rows with samples use fixed mismatch seeds. The worst value over corners and samples is given.
+Every figure below comes from the schematic (no layout exists), from the named bench of signoff/warlume.toml in one `signoff run` of the whole configuration (27 minutes on eight cores), at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, cath 0.5 V) and ff_hot (ff, 1.98 V, 85 C, cath 5.5 V). Rows with samples use fixed mismatch seeds. The worst value over corners and samples is given.
 
-RESULTS_TABLE
+| row (bench) | limit | worst | where |
+|---|---|---|---|
+| residual offset after calibration (cal) | at most 0.75 mV | 0.161 mV | ss_cold, sample 3 of 8 |
+| residual offset, stretch (cal) | at most 0.5 mV | 0.161 mV | ss_cold, sample 3 of 8 |
+| calibration time after enable (cal) | at most 80 us | 48.52 us | ss_cold |
+| sense error against D × reference, 10 to 200 mV (dim) | at most 1 mV | 0.278 mV | ss_cold, 200 mV, sample 3 of 4 |
+| loop phase margin, 1 to 20 mA (loop) | at least 50 deg | 81.2 deg | ff_hot, 20 mA |
+| LED current shift, cath 0.5 to 5 V at 20 mA (line) | at most 1% | 0.0013% | ff_hot |
+| core quiescent current (iq) | at most 160 uA | 47.6 uA | tt |
+| sink gate below the amplifier's output ceiling at 20 mA (headroom) | at least 150 mV | 91 mV, not met | ss_cold |
+| bias start-up after enable (startup) | at most 5 us | 0.33 us | ss_cold |
+| whole channel from power-up, typical (channel) | at most 1 mV | 0.129 mV | tt |
+| whole channel from power-up, every corner (channel) | at most 1 mV | 0.147 mV | ss_cold |
+| trim DAC step (trim) | 0.45 to 0.6 mV | 0.522 to 0.537 mV | all corners |
+| trim DAC reach (trim) | at least 14 mV | 16.2 mV | ff_hot |
+| trim DAC step error (trim) | at most 0.2 LSB | 0.018 LSB | ss_cold |
+| residual at 200 mV, code found at 10 mV (trim) | at most 0.75 mV | 0.237 mV | tt, sample 1 of 4 |
+| residual at the other temperature extreme, code found at the corner's (trim) | at most 0.75 mV | 0.282 mV | tt, sample 3 of 4 |
+
+The model agreement, logic bench, logic reset and flow rows have no bench yet. The output ceiling is the highest output at which the amplifier's open-loop DC gain still reaches 80 dB; at ss_cold the gain at the regulated gate is 88.8 dB, so the loop keeps its accuracy, but the margin asked for is not there.
 
 Rows not met, and parts not built yet, are listed with their reasons in signoff/pending, which every run prints.
 
@@ -45,6 +64,7 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | rtl/ | warlume_cal.sv, the calibration sequencer |
 | benches/ | the ngspice decks signoff runs, their shared rig and measurement fragments, and the co-simulation wrapper (cosim/) |
 | signoff/ | the configuration, the limits copy and the pending list |
+| mk/ | make fragments: the sequencer's build and tests, the schematic generator |
 | tests/ | test decks of the measurement fragments (cases/), the sequencer's testbench (logic/) and the generator's tests (gen/) |
 | doc/ | design review, design failures |
 
