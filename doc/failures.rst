@@ -47,7 +47,7 @@ Time reversal in the Icarus shim
 DC sweeps slow under the sign-off command
    The sign-off command runs ngspice with ngbehavior=hsa. In that mode each point of a dc
    sweep of the channel core took about 1,000 Newton iterations against 22 without it (line
-   bench: 124 s against 2 s of analysis). The line and headroom sweeps now use 19 and 73
+   bench at tt: 124 s against 2 s of analysis). The line and headroom sweeps now use 19 and 73
    points, and the headroom bench forces the amplifier output with a bench source instead of
    sweeping its input through the open-loop gain.
 
@@ -64,9 +64,10 @@ Filter capacitors returned to vss
 
 Supply ramp couples into vdim
    The input pair's n-well sits on vdd, so a supply ramp from zero couples about 2.5 mV into
-   vdim through the gate-to-well capacitance, and the filter needs milliseconds to shed it.
-   Tying the well to the pair's source removes the ramp term but moves 0.8 mV onto vdim at
-   every enable, which matters more. The well stays on vdd, and the channel bench holds the
+   vdim through the gate-to-well capacitance (bench channel at tt, a copy that printed vdim
+   against kl), and the filter needs milliseconds to shed it.
+   Tying the well to the pair's source (tried in the same copy) removes the ramp term but
+   moves 0.8 mV onto vdim at every enable, which matters more. The well stays on vdd, and the channel bench holds the
    filter at its settled values through the ramp (recovery from power-up is a record of the
    model).
 
@@ -81,7 +82,7 @@ Kit diode loses current at its anode
    the cathode and the sense current differed by 0.6 to 2%. A series resistor did not cure
    it. The p-well to deep n-well diode of the sink is left out of the schematic (its effect
    is 0.3 nA at 85 C and a few pF on a 10 ohm node), and the deep n-well to substrate diode
-   stays with its anode on vss.
+   stays with its anode on vss. Seen in the sink's own operating points at every corner.
 
 Filter preset from the lumped formula
    Presetting mid and vdim from a lumped two-section formula left a dip of about 8.5 uV at
