@@ -90,7 +90,8 @@ The figures of those runs are in the README, all from the schematic.
      - The late-decision rule allowed Cout/gm up to 100 ns, which gives 89 mV.
      - moderate
      - About 25 fF on the internal output against 0.28 mS (0.09 ns at ff, 85 C).
-     - Bench cal rows. The amplifier schematic notes the node's capacitance.
+     - Bench cal rows, whose residual includes the late decision. The node's capacitance has
+       no bench of its own yet.
    * - R11
      - A forced test code stays in the only code register after test mode is left, so done
        stays high with the wrong code until en toggles.

@@ -30,7 +30,8 @@ hold low at the operating point
 Time reversal in the Icarus shim
    ngspice can step back a few picoseconds after the digital side has advanced, and the
    Icarus shim prints an error for any step back longer than one unit of time precision. At
-   1 ps precision this voided 10 of 60 runs at ss_cold (steps back of 4 to 25 ps). The
+   1 ps precision this voided 10 of the 60 cal and dim runs of one sign-off run, all at
+   ss_cold (steps back of 4 to 25 ps). The
    sequencer and its wrapper now use a precision of 1 ns.
 
 ``.if`` blocks break the kit's parameters
@@ -67,7 +68,7 @@ Supply ramp couples into vdim
    vdim through the gate-to-well capacitance (bench channel at tt, a copy that printed vdim
    against kl), and the filter needs milliseconds to shed it.
    Tying the well to the pair's source (tried in the same copy) removes the ramp term but
-   moves 0.8 mV onto vdim at every enable, which matters more. The well stays on vdd, and the channel bench holds the
+   moved 0.8 mV onto vdim at enable, which happens far more often than a power-up. The well stays on vdd, and the channel bench holds the
    filter at its settled values through the ramp (recovery from power-up is a record of the
    model).
 
@@ -100,6 +101,38 @@ False operating point at full duty
    One mismatch sample of bench dim at 200 mV started from an operating point with vdim at
    139 V (res_xhigh_po's voltage coefficient). The channel rig now gives mid and vdim a
    .nodeset at their expected values.
+
+Amplifier gain of 50 dB
+   The plain folded cascode gave 50 dB: at ss, -40 C the top devices fell into triode and
+   the folding nodes had little resistance. One-transistor boosters on the NMOS cascodes and
+   a top-mirror drop set by ib2 through a res_high_po resistor gave 82 dB and more from 0.45
+   to 1.3 V at tt (amplifier runs of its own, open loop with a dc servo).
+
+Booster loop oscillation
+   A booster loop with 4 degrees of margin oscillated at 740 kHz and put 0.25 mV on kh. Each
+   booster now has 100 fF of MIM and a smaller device (80 to 85 degrees, loop broken at the
+   booster input).
+
+Multi-finger mirrors
+   ngspice bins a multi-finger device by its total width, so a 12-finger tail copy gave 10.8
+   times the unit instead of 12. Ratioed mirrors are separate unit instances.
+
+Bias core gm times R
+   With L = 0.5 um in the beta multiplier, drain-voltage effects spread gm x R from 1.54 to
+   2.03 over the corners and the LSB from 0.39 to 0.53 mV. L = 3 um holds gm x R at 1.38 to
+   1.48 (bench trim: LSB 0.522 to 0.537 mV).
+
+DAC reference off current
+   With the bias off the DAC reference settled self-biased and drew 3.9 uA. The amplifier
+   now has an enable pin, tied to bias_en, with off-state switches (0.3 nA at tt, bench
+   startup).
+
+Calibration recovery from the rails
+   During calibration cmp took 1.3 us to leave the low rail. Clamps active only in cal hold
+   cmp between about 0.42 and 1.42 V. The first high clamp held cmp at the detector's
+   threshold and was gated from the mirror node. Clamps switched on their supply side leaked
+   nanoamps into cmp at 85 C and cut the gain at 0.45 V to 61 dB; switching them at their
+   gates restored 87 dB.
 
 Headroom with the sense resistor at its high corner
    An 8,000 um sink gave 162 mV of headroom once the sense resistor's high corner and its
