@@ -11,7 +11,6 @@ CONFIG := signoff/warlume.toml
 all: netlists rtl
 
 include mk/logic.mk
-include mk/schematics.mk
 
 netlists: $(NETLISTS)
 
@@ -28,7 +27,7 @@ channel: all
 bench-test:
 	python3 tests/run_cases.py
 
-test: all schematics-check schematics-test logic-test bench-test
+test: all logic-test bench-test
 
 # every configuration in signoff/, whole; the limits files are included by them
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -51,7 +51,7 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | command | what it does |
 |---|---|
 | `make channel` | main job: builds the netlists and the co-simulated sequencer, then runs the whole channel from power-up at the typical corner |
-| `make check` | the tests: schematics, sequencer and measurement tests, then `signoff run` on every configuration in signoff/ and the pending list |
+| `make check` | builds the netlists, runs the sequencer and measurement tests, then `signoff run` on every configuration in signoff/, and prints the pending list |
 
 `make check` is what CI runs (.ci/run). It takes about half an hour on eight cores.
 
@@ -59,13 +59,13 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 
 | folder | content |
 |---|---|
-| xschem/ | the five leaf schematics and symbols, and their generator in xschem/gen/ |
+| xschem/ | the five leaf schematics and their symbols, edited in xschem |
 | spice/ | warlume.spice: the top (warlume_core, the analog core with its logic boundary, and warlume, the whole channel) |
 | rtl/ | warlume_cal.sv, the calibration sequencer |
 | benches/ | the ngspice decks signoff runs, their shared rig and measurement fragments, and the co-simulation wrapper (cosim/) |
 | signoff/ | the configuration, the limits copy and the pending list |
-| mk/ | make fragments: the sequencer's build and tests, the schematic generator |
-| tests/ | test decks of the measurement fragments (cases/), the sequencer's testbench (logic/) and the generator's tests (gen/) |
+| mk/ | make fragment for the sequencer's build and tests |
+| tests/ | test decks of the measurement fragments (cases/) and the sequencer's testbench (logic/) |
 | doc/ | design review, design failures |
 
 ## Benches
