@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 CONFIG := signoff/warlume.toml
 
-.PHONY: all netlists channel test bench-test signoff check clean
+.PHONY: all netlists channel test bench-test signoff check crossings clean
 
 all: netlists rtl
 
@@ -26,6 +26,7 @@ channel: all
 
 bench-test:
 	python3 tests/run_cases.py
+	python3 -B -m unittest discover -s tests -p 'test_*.py'
 
 test: all logic-test bench-test
 
@@ -38,6 +39,18 @@ signoff: all
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# crossings of the specification's ranges beyond the locked corners, outside CI: every block's benches
+# once at each, two mismatch samples where a row has samples, and the table written to doc/crossings.rst
+CROSSING_CORNERS := ss_hot,ff_cold,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := startup trim headroom loop inner line cal dim
+CROSSING_RUN := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 2
+
+# a missed row stops neither the run nor the table, which lists it; the table's writer then fails
+crossings: all
+	-$(CROSSING_RUN) --out build/crossings
+	python3 -B benches/crossings_table.py build/crossings/spec doc/crossings.rst \
+	  "$(CROSSING_RUN)" signoff/warlume.limits.toml signoff/warlume.toml
 
 clean:
 	rm -rf build

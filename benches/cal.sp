@@ -1,7 +1,7 @@
-* warlume cal: calibration at enable, then regulation at vref 100 mV with pwm high
+* warlume cal: calibration at enable, then regulation at the 200 mV reference with pwm high
 .param duty = 1
 .param period = 50u
-.param vref_volts = 0.1
+.param vref_volts = 0.2
 .param supply_start = 1
 .param t_ramp = 10n
 .param t_clk = 0.5u
@@ -19,7 +19,7 @@
 
 .control
 set num_threads=1
-save v(xdut.xcore.kh) v(xdut.xcore.vdim) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(xdut.xcore.kh) v(xdut.xcore.vdim) v(xdut.xcore.xreg.hold) i(vled) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 50n 92u 0 100n
 
 * residual after calibration, then the raw offset with code 0 forced
@@ -34,6 +34,16 @@ let raw_offset_mv = (raw_avg - vdim_raw_avg) * 1000
 echo "residual_offset_mv = $&residual_offset_mv"
 echo "residual_signed_mv = $&residual_signed_mv"
 echo "raw_offset_mv = $&raw_offset_mv"
+
+* led current at the release that ends calibration, against its settled value
+meas tran release_at when v(xdut.xcore.xreg.hold)=logic_half fall=1 td=20u
+let overshoot_to = release_at + 15u
+meas tran led_peak min i(vled) from=$&release_at to=$&overshoot_to
+meas tran led_settled avg i(vled) from=66u to=71u
+let led_settled_ma = -led_settled * 1000
+let overshoot_pct = (led_peak / led_settled - 1) * 100
+echo "led_settled_ma = $&led_settled_ma"
+echo "overshoot_pct = $&overshoot_pct"
 let t_read = 71u
 .endc
 .include $ROOT/benches/readout.ctl

@@ -25,13 +25,15 @@ vrefsrc vref_s vrefn pwl(0 {duty * vref_volts + lift} 1n {vref_volts})
 rrefsrc vref_s vref 100
 
 * logic drivers: unit pulses scaled to the present supply, 50 ohm, 5 ns edges
+* the clock is a pulse train of a set count, so that a stopped clock leaves no breakpoints behind
+.param clock_pulses = {t_clk_stop > 0.5 ? 0 : ceil((t_clk_stop - t_clk) / 1u)}
 vpwm_u pwm_u 0 pulse(1 {pwm_low} {duty * period - start_offset} 5n 5n {max((1 - duty) * period - 5n, 1n)} {period})
-vclk_u clk_u 0 pulse(0 1 {t_clk} 5n 5n 495n 1u)
+vclk_u clk_u 0 pulse(0 1 {t_clk} 5n 5n 495n 1u {clock_pulses})
 ven_u en_u 0 pulse(0 1 {t_en} 5n 5n 1 2)
 vrst_u rst_u 0 pulse(0 1 {t_rst} 5n 5n 1 2)
 vtest_u test_u 0 pulse(0 1 {t_test} 5n 5n 1 2)
 bpwm pwm_d 0 v = v(pwm_u) * v(vdd_s)
-bclk clk_d 0 v = v(clk_u) * v(vdd_s) * (time < {t_clk_stop} ? 1 : 0)
+bclk clk_d 0 v = v(clk_u) * v(vdd_s)
 ben en_d 0 v = v(en_u) * v(vdd_s)
 brst rst_d 0 v = v(rst_u) * v(vdd_s)
 btest test_d 0 v = v(test_u) * v(vdd_s)

@@ -23,7 +23,7 @@
 set num_threads=1
 save v(xdut.xcore.kh) v(vrefn) v(vref) v(xdut.xcore.vdim) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 let t_stop = 20 * period
-tran 50n $&t_stop 0 100n
+tran 50n $&t_stop 0 1u
 let t_from = 19 * period
 let t_read = t_stop - 0.1u
 

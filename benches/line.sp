@@ -1,20 +1,31 @@
 * warlume line: led current at 20 mA as the sink drain moves from 0.5 to 5 V
-.param vref_volts = 0.2
+.param iled_ma = 20
+.param code = 0
+.param vdim_volts = {iled_ma * 0.01}
 .param r_led = 0.01
-.csparam vref_volts = {vref_volts}
+.csparam vdim_volts = {vdim_volts}
+.csparam iled_ma = {iled_ma}
 .include $ROOT/spice/warlume.spice
-.include $ROOT/benches/core_rig.inc
+.include $ROOT/benches/regulator_rig.inc
 vjoin out gate 0
 
 .control
 set num_threads=1
-save i(vled) v(cath)
+save i(vled) v(cath) v(kh) v(vrefn)
 
-* vref trimmed so that the sink carries exactly 20 mA at the start of the sweep
+* dimming level corrected twice by the sense current over the sense resistance just measured, so that
+* the sink carries exactly 20 mA at the start of the sweep
 alter vled dc = 0.5
 op
-let vref_target = vref_volts * 0.02 / (-i(vled))
-alter vrefsrc dc = $&vref_target
+let sense_ohms = (v(kh) - v(vrefn)) / (-i(vled))
+let vdim_next = vdim_volts + (iled_ma / 1000 + i(vled)) * sense_ohms
+set vdim_value = "$&vdim_next"
+alter vdimsrc dc = $vdim_value
+op
+let sense_ohms = (v(kh) - v(vrefn)) / (-i(vled))
+let vdim_next = $vdim_value + (iled_ma / 1000 + i(vled)) * sense_ohms
+set vdim_value = "$&vdim_next"
+alter vdimsrc dc = $vdim_value
 
 dc vled 0.5 5.0 0.25
 let led_current = -i(vled)

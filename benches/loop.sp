@@ -1,20 +1,34 @@
 * warlume loop: phase margin of the regulation loop, broken at the sink gate
 .param iled_ma = 20
-.param vref_volts = {iled_ma * 0.01}
+.param code = 0
+.param vdim_volts = {iled_ma * 0.01}
 .param r_led = 5
-.csparam vref_volts = {vref_volts}
+.csparam vdim_volts = {vdim_volts}
 .csparam iled_ma = {iled_ma}
 .include $ROOT/spice/warlume.spice
-.include $ROOT/benches/core_rig.inc
+.include $ROOT/benches/regulator_rig.inc
 vprobe gate out dc 0 ac 1
 iinj 0 gate dc 0 ac 0
 
 .control
 set num_threads=1
-* vref trimmed so that the sink carries exactly the named current
+* dimming level corrected three times by the sense current over the sense resistance just measured,
+* so that the sink carries the named current whatever offset the trim code adds
 op
-let vref_target = vref_volts * iled_ma / 1000 / (-i(vled))
-alter vrefsrc dc = $&vref_target
+let sense_ohms = (v(kh) - v(vrefn)) / (-i(vled))
+let vdim_next = vdim_volts + (iled_ma / 1000 + i(vled)) * sense_ohms
+set vdim_value = "$&vdim_next"
+alter vdimsrc dc = $vdim_value
+op
+let sense_ohms = (v(kh) - v(vrefn)) / (-i(vled))
+let vdim_next = $vdim_value + (iled_ma / 1000 + i(vled)) * sense_ohms
+set vdim_value = "$&vdim_next"
+alter vdimsrc dc = $vdim_value
+op
+let sense_ohms = (v(kh) - v(vrefn)) / (-i(vled))
+let vdim_next = $vdim_value + (iled_ma / 1000 + i(vled)) * sense_ohms
+set vdim_value = "$&vdim_next"
+alter vdimsrc dc = $vdim_value
 op
 let led_ma = -i(vled) * 1000
 let gate_v = v(gate)

@@ -1,11 +1,10 @@
 * warlume channel top
 
-* analog core with its logic boundary
+* regulation loop: bias, amplifier, sink, sense resistor, detector and switch drivers
 * out and gate are the two sides of the amplifier-to-sink joint, so that a loop probe can be placed there
-.subckt warlume_core vdd vss pgnd cath vref vrefn pwm atest tst out gate
+.subckt warlume_regulator vdd vss pgnd cath vdim kh vref vrefn atest tst out gate
 + l_bias_en l_cal l_hold l_pol l_mag4 l_mag3 l_mag2 l_mag1 l_mag0 l_half l_hpol det
 
-xd2v pwm vref vrefn vdim vdd vss warlume_d2v
 xbias bias_en ib1 ib2 vdd vss warlume_bias
 xea vdim kh out cmp cal pol mag4 mag3 mag2 mag1 mag0 half hpol tst atest vref vrefn ib1 ib2 bias_en vdd vss warlume_ea
 xsink gate cath src hold vdd vss warlume_sink
@@ -26,6 +25,15 @@ xb_mag1 l_mag1 vss vss vdd vdd mag1 sky130_fd_sc_hd__buf_2
 xb_mag0 l_mag0 vss vss vdd vdd mag0 sky130_fd_sc_hd__buf_2
 xb_half l_half vss vss vdd vdd half sky130_fd_sc_hd__buf_2
 xb_hpol l_hpol vss vss vdd vdd hpol sky130_fd_sc_hd__buf_2
+.ends warlume_regulator
+
+* analog core: dimming filter and regulation loop
+.subckt warlume_core vdd vss pgnd cath vref vrefn pwm atest tst out gate
++ l_bias_en l_cal l_hold l_pol l_mag4 l_mag3 l_mag2 l_mag1 l_mag0 l_half l_hpol det
+
+xd2v pwm vref vrefn vdim vdd vss warlume_d2v
+xreg vdd vss pgnd cath vdim kh vref vrefn atest tst out gate
++ l_bias_en l_cal l_hold l_pol l_mag4 l_mag3 l_mag2 l_mag1 l_mag0 l_half l_hpol det warlume_regulator
 .ends warlume_core
 
 * whole channel: core, pin buffers and the sequencer
