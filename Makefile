@@ -12,6 +12,7 @@ all: netlists rtl
 
 include mk/logic.mk
 include mk/schematics.mk
+include mk/layout.mk
 
 netlists: $(NETLISTS)
 
@@ -33,7 +34,7 @@ test: all schematics-check schematics-test logic-test bench-test
 # every configuration in signoff/, whole; the limits files are included by them
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: all
+signoff: all layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status

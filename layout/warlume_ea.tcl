@@ -1,0 +1,875 @@
+# sizes and unit counts
+set pair_width 84
+set pair_length 0.5
+set pair_fingers 12
+set unit_width 4
+set unit_length 4
+set tail_units 12
+set sink_units 8
+set cascode_width 4
+set cascode_length 0.5
+set booster_width 16
+set booster_length 0.5
+set booster_fingers 4
+set mirror_width 32
+set mirror_length 1
+set mirror_fingers 4
+set top_cascode_width 16
+set top_cascode_length 1
+set top_cascode_fingers 2
+set diode_width 4
+set diode_length 1
+set bias_width 1
+set bias_length 16
+set follower_width 10
+set follower_length 0.5
+set follower_fingers 4
+set ota_width 8
+set ota_length 4
+set ota_load_width 2
+set ota_load_length 16
+set ota_tail_length 10
+set switch_width 0.42
+set switch_length 0.15
+set inverter_width 0.84
+set input_switch_length 0.5
+set clamp_width 2
+set clamp_length 0.5
+set pass_n_width 2
+set pass_p_width 4
+set pass_p_length 0.35
+set sense_p_length 1
+set boost_follower_length 1
+set boost_sink_length 8
+set boost_pair_width 2
+set boost_pair_length 1
+set boost_load_width 1
+set boost_load_length 4
+set boost_tail_width 0.84
+set dac_width 0.5
+set dac_length 16
+set resistor_width 0.35
+set drop_length 128
+set drop_segments 4
+set reference_length 277
+set reference_segments 8
+set booster_cap 7
+set reference_cap 14
+
+# dac unit map, bottom row first: bit number, g for the reference diode,
+# h for the upper half-cell unit (drain hx) and s for the lower one (source hx, drain dh)
+set dac_map {
+    {4 g 4}
+    {3 4 2}
+    {4 3 4}
+    {g 4 3}
+    {4 2 4}
+    {1 3 g}
+    {h 0 s}
+    {g 3 1}
+    {4 2 4}
+    {3 4 g}
+    {4 3 4}
+    {2 4 3}
+    {4 g 4}
+}
+
+set output_folder [expr {[info exists env(LAYOUT_FOLDER)] ? $env(LAYOUT_FOLDER) : "build/layout"}]
+set cell warlume_ea
+
+set models {
+    nfet {ndiff ndc {}}
+    nlvt {ndiff ndc nfetlvt}
+    pfet {pdiff pdc {}}
+    plvt {pdiff pdc pfetlvt}
+}
+
+set track_pitch 0.7
+set spine_pitch 0.7
+set tier_gap 3.0
+
+# drawing frame of the group being built
+set group ""
+set origin_x 0
+set origin_y 0
+set flip 1
+set ring_net vss
+
+proc rectangle {layer x1 y1 x2 y2} {
+    set ax1 [expr {$::origin_x + $x1}]
+    set ax2 [expr {$::origin_x + $x2}]
+    set ay1 [expr {$::origin_y + $::flip * $y1}]
+    set ay2 [expr {$::origin_y + $::flip * $y2}]
+    lappend ::shapes($::group) [list $layer [expr {min($ax1, $ax2)}] [expr {min($ay1, $ay2)}] \
+        [expr {max($ax1, $ax2)}] [expr {max($ay1, $ay2)}]]
+}
+
+proc pin {net x y} {
+    lappend ::pins($::group) [list $net [expr {$::origin_x + $x}] [expr {$::origin_y + $::flip * $y}] $::flip]
+}
+
+proc start_group {name ring} {
+    set ::group $name
+    set ::shapes($name) {}
+    set ::pins($name) {}
+    set ::pcells($name) {}
+    set ::ring_net $ring
+    set ::origin_x 0
+    set ::origin_y 0
+    set ::flip 1
+}
+
+proc via12 {x y} {
+    rectangle m1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
+    rectangle via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rectangle m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc terminal {net x} {
+    if {$net eq $::ring_net} {
+        rectangle m1 [expr {$x - 0.115}] 0.3 [expr {$x + 0.115}] 1.2
+    } else {
+        via12 $x 0.35
+        pin $net $x 0.35
+    }
+}
+
+# transistor with its diffusion top at y 0 and the pins 0.35 above it
+proc transistor {x0 model width length fingers gate columns} {
+    lassign [dict get $::models $model] diffusion contact gate_type
+    set pitch [expr {$length + 0.28}]
+    set gates {}
+    set columns_x [list [expr {$x0 + 0.145}]]
+    for {set i 0} {$i < $fingers} {incr i} {
+        set left [expr {$x0 + 0.29 + $i * $pitch}]
+        lappend gates $left
+        lappend columns_x [expr {$left + $length + 0.14}]
+    }
+    set right [expr {[lindex $gates end] + $length + 0.29}]
+
+    rectangle $diffusion $x0 -$width $right 0
+    foreach left $gates {
+        rectangle poly $left [expr {-$width - 0.13}] [expr {$left + $length}] 0.5
+        if {$gate_type ne ""} {
+            rectangle $gate_type $left -$width [expr {$left + $length}] 0
+        }
+    }
+
+    # short gates take their contact beside the last column to keep the pins 0.43 apart
+    if {$length >= 0.6} {
+        set pad [expr {[lindex $gates 0] + $length / 2.0}]
+    } else {
+        set pad [expr {$right + 0.305}]
+    }
+    rectangle poly [lindex $gates 0] 0.2 [expr {max($pad + 0.165, [lindex $gates end] + $length)}] 0.5
+    rectangle poly [expr {$pad - 0.165}] 0.185 [expr {$pad + 0.165}] 0.515
+    rectangle li [expr {$pad - 0.165}] 0.185 [expr {$pad + 0.165}] 0.515
+    rectangle pc [expr {$pad - 0.085}] 0.265 [expr {$pad + 0.085}] 0.435
+    rectangle mcon [expr {$pad - 0.085}] 0.265 [expr {$pad + 0.085}] 0.435
+    rectangle m1 [expr {$pad - 0.145}] 0.19 [expr {$pad + 0.145}] 0.51
+    terminal $gate $pad
+
+    foreach x $columns_x net $columns {
+        rectangle $contact [expr {$x - 0.085}] [expr {-$width + 0.06}] [expr {$x + 0.085}] -0.06
+        rectangle li [expr {$x - 0.085}] [expr {-$width - 0.02}] [expr {$x + 0.085}] 0.02
+        rectangle mcon [expr {$x - 0.085}] [expr {-$width + 0.06}] [expr {$x + 0.085}] -0.06
+        rectangle m1 [expr {$x - 0.115}] -$width [expr {$x + 0.115}] 0.35
+        terminal $net $x
+    }
+    return [list $right $pad]
+}
+
+proc spec_fields {spec} {
+    if {[lindex $spec 0] eq "dummy"} {
+        lassign $spec - model width length
+        return [list $model $width $length 1 $::ring_net [list $::ring_net $::ring_net]]
+    }
+    return $spec
+}
+
+proc deepest {specs} {
+    set depth 0
+    foreach spec $specs {
+        set depth [expr {max($depth, [lindex [spec_fields $spec] 1])}]
+    }
+    return $depth
+}
+
+# a spec is {model finger_width length fingers gate columns} or {dummy model width length}
+proc device_row {specs} {
+    set x 0
+    set last ""
+    foreach spec $specs {
+        lassign [spec_fields $spec] model width length fingers gate columns
+        if {[llength $columns] != $fingers + 1} {
+            error "a device on $gate has [llength $columns] columns for $fingers fingers"
+        }
+        set lvt [string match *lvt $model]
+        if {$last ne "" && $lvt != $last} {
+            set x [expr {$x + 0.7}]
+        }
+        lassign [transistor $x $model $width $length $fingers $gate $columns] right pad
+        set x [expr {max($right + 0.3, $pad + 0.465)}]
+        set last $lvt
+    }
+    return $x
+}
+
+proc guard_ring {kind net x1 y1 x2 y2 {pins 1}} {
+    set t 0.41
+    set h [expr {$t / 2.0}]
+    if {$kind eq "p"} {
+        set tap nsubdiff
+        set contact nsc
+        rectangle nwell [expr {$x1 - $t - 0.2}] [expr {$y1 - $t - 0.2}] [expr {$x2 + $t + 0.2}] [expr {$y2 + $t + 0.2}]
+    } else {
+        set tap psubdiff
+        set contact psc
+    }
+    set sides [list \
+        [expr {$x1 - $t}] [expr {$y1 - $t}] [expr {$x2 + $t}] $y1 \
+        [expr {$x1 - $t}] $y2 [expr {$x2 + $t}] [expr {$y2 + $t}] \
+        [expr {$x1 - $t}] $y1 $x1 $y2 \
+        $x2 $y1 [expr {$x2 + $t}] $y2]
+    foreach {a b c d} $sides {
+        rectangle $tap $a $b $c $d
+        rectangle li $a $b $c $d
+        rectangle m1 $a $b $c $d
+    }
+    set cuts [list \
+        [expr {$x1 + 0.25}] [expr {$y1 - $h - 0.085}] [expr {$x2 - 0.25}] [expr {$y1 - $h + 0.085}] \
+        [expr {$x1 + 0.25}] [expr {$y2 + $h - 0.085}] [expr {$x2 - 0.25}] [expr {$y2 + $h + 0.085}] \
+        [expr {$x1 - $h - 0.085}] [expr {$y1 + 0.25}] [expr {$x1 - $h + 0.085}] [expr {$y2 - 0.25}] \
+        [expr {$x2 + $h - 0.085}] [expr {$y1 + 0.25}] [expr {$x2 + $h + 0.085}] [expr {$y2 - 0.25}]]
+    foreach {a b c d} $cuts {
+        rectangle $contact $a $b $c $d
+        rectangle mcon $a $b $c $d
+    }
+    if {$pins} {
+        foreach x [list [expr {$x1 - $h}] [expr {$x2 + $h}]] {
+            via12 $x [expr {$y2 + $h}]
+            pin $net $x [expr {$y2 + $h}]
+        }
+    }
+}
+
+# one row of devices with pins up, and below it an optional row with pins down
+proc device_group {name kind ring up {down {}}} {
+    start_group $name $ring
+    set right [device_row $up]
+    set bottom [expr {-[deepest $up] - 0.8}]
+    if {[llength $down] > 0} {
+        set ::origin_y [expr {-[deepest $up] - [deepest $down] - 0.8}]
+        set ::flip -1
+        set right [expr {max($right, [device_row $down])}]
+        set bottom [expr {$::origin_y - 1.0}]
+        set ::origin_y 0
+        set ::flip 1
+    }
+    guard_ring $kind $ring -0.7 $bottom [expr {$right + 0.4}] 1.0
+}
+
+# current dac: units in poly sheets, one sheet a column, drains to m2 lines in the gaps
+proc dac_array {name} {
+    start_group $name vdd
+    set length $::dac_length
+    set width $::dac_width
+    set pitch 0.8
+    set rows [llength $::dac_map]
+    set columns [llength [lindex $::dac_map 0]]
+    set column_width [expr {$length + 0.58}]
+    set drain_nets {0 d0 1 d1 2 d2 3 d3 4 d4 g dg h hx s dh}
+
+    # nets of the lines right of each column
+    for {set c 0} {$c < $columns} {incr c} {
+        set nets($c) {dg}
+        foreach row $::dac_map {
+            set net [dict get $drain_nets [lindex $row $c]]
+            if {$net ni $nets($c)} {
+                lappend nets($c) $net
+            }
+        }
+        set nets($c) [lsort -command line_order $nets($c)]
+    }
+    for {set c 0} {$c < $columns - 1} {incr c} {
+        foreach row $::dac_map {
+            if {[lindex $row [expr {$c + 1}]] eq "s" && "hx" ni $nets($c)} {
+                lappend nets($c) hx
+            }
+        }
+    }
+
+    # x plan
+    set dummy_left 0
+    set x [expr {$column_width + 0.6}]
+    for {set c 0} {$c < $columns} {incr c} {
+        set left($c) $x
+        set drain_x [expr {$x + $column_width - 0.145}]
+        set line_x [expr {$drain_x + 0.45}]
+        foreach net $nets($c) {
+            if {$net eq "hx"} {
+                set line_x [expr {$line_x + 0.45}]
+            }
+            set line($c,$net) $line_x
+            set last_line $line_x
+            set line_x [expr {$line_x + 0.45}]
+        }
+        set x [expr {$last_line + 0.5 - 0.145}]
+    }
+    set dummy_right $x
+
+    # y plan
+    set top [expr {($rows - 1) * $pitch + $width}]
+    set gate_y [expr {$top + 0.35}]
+    set upper_strip [expr {$top + 0.9}]
+    set upper_gate_y [expr {$upper_strip + $width + 0.35}]
+    set lower_strip [expr {-0.5 - $width}]
+    set lower_gate_y [expr {$lower_strip - 0.35}]
+    set ring_bottom [expr {$lower_gate_y - 0.165 - 0.6}]
+    set ring_top [expr {$upper_gate_y + 0.165 + 0.6}]
+    set pin_y [expr {$ring_top + 0.8}]
+
+    # dummy columns
+    foreach x0 [list $dummy_left $dummy_right] {
+        set strips [list $lower_strip $upper_strip]
+        for {set r 0} {$r < $rows} {incr r} {
+            lappend strips [expr {$r * $pitch}]
+        }
+        foreach y $strips {
+            dac_strip $x0 $y
+        }
+        set gate [expr {$x0 + 0.29}]
+        rectangle poly $gate [expr {$lower_strip - 0.13}] [expr {$gate + $length}] [expr {$upper_gate_y + 0.165}]
+        sheet_contact $gate $upper_gate_y [expr {$gate + $length / 2.0}] $ring_top
+        foreach x [list [expr {$x0 + 0.145}] [expr {$x0 + $column_width - 0.145}]] {
+            rectangle m1 [expr {$x - 0.115}] $ring_bottom [expr {$x + 0.115}] $ring_top
+        }
+    }
+
+    # active columns
+    for {set c 0} {$c < $columns} {incr c} {
+        set x0 $left($c)
+        set gate [expr {$x0 + 0.29}]
+        set source_x [expr {$x0 + 0.145}]
+        set drain_x [expr {$x0 + $column_width - 0.145}]
+        set breaks {}
+
+        for {set r 0} {$r < $rows} {incr r} {
+            set code [lindex $::dac_map $r $c]
+            set y [expr {$r * $pitch}]
+            set middle [expr {$y + $width / 2.0}]
+            dac_strip $x0 $y
+            set target [dict get $drain_nets $code]
+            rectangle m1 [expr {$drain_x - 0.145}] [expr {$middle - 0.13}] [expr {$line($c,$target) + 0.16}] [expr {$middle + 0.13}]
+            via12 $line($c,$target) $middle
+            if {$code eq "s"} {
+                set hx $line([expr {$c - 1}],hx)
+                rectangle m1 [expr {$hx - 0.16}] [expr {$middle - 0.13}] [expr {$source_x + 0.145}] [expr {$middle + 0.13}]
+                via12 $hx $middle
+                lappend breaks $middle
+            }
+        }
+        rectangle poly $gate -0.13 [expr {$gate + $length}] [expr {$gate_y + 0.165}]
+        sheet_contact $gate $gate_y [expr {$gate + $length - 1.3}] ""
+        rectangle m1 [expr {$gate + $length - 1.3}] [expr {$gate_y - 0.145}] [expr {$line($c,dg) + 0.16}] [expr {$gate_y + 0.145}]
+        via12 $line($c,dg) $gate_y
+
+        # dummy units above and below the sheet
+        dac_strip $x0 $upper_strip
+        rectangle poly $gate [expr {$upper_strip - 0.13}] [expr {$gate + $length}] [expr {$upper_gate_y + 0.165}]
+        sheet_contact $gate $upper_gate_y [expr {$gate + $length / 2.0}] $ring_top
+        rectangle m1 [expr {$drain_x - 0.115}] $upper_strip [expr {$drain_x + 0.115}] $ring_top
+        dac_strip $x0 $lower_strip
+        rectangle poly $gate [expr {$lower_gate_y - 0.165}] [expr {$gate + $length}] [expr {$lower_strip + $width + 0.13}]
+        sheet_contact $gate $lower_gate_y [expr {$gate + $length / 2.0}] $ring_bottom
+        rectangle m1 [expr {$drain_x - 0.115}] $ring_bottom [expr {$drain_x + 0.115}] [expr {$lower_strip + $width}]
+
+        # source strap, cut where a source is hx
+        set from $ring_bottom
+        foreach middle $breaks {
+            rectangle m1 [expr {$source_x - 0.115}] $from [expr {$source_x + 0.115}] [expr {$middle - 0.5}]
+            set from [expr {$middle + 0.5}]
+        }
+        rectangle m1 [expr {$source_x - 0.115}] $from [expr {$source_x + 0.115}] $ring_top
+
+        foreach net $nets($c) {
+            set x $line($c,$net)
+            rectangle m2 [expr {$x - 0.13}] -0.2 [expr {$x + 0.13}] [expr {$pin_y + 0.16}]
+            pin $net $x $pin_y
+        }
+    }
+    guard_ring p vdd -0.7 $ring_bottom [expr {$dummy_right + $column_width + 0.7}] $ring_top
+}
+
+proc line_order {a b} {
+    set rank {dg 0 d0 1 d1 2 d2 3 d3 4 d4 5 dh 6 hx 7}
+    expr {[dict get $rank $a] - [dict get $rank $b]}
+}
+
+proc dac_strip {x0 y} {
+    set right [expr {$x0 + $::dac_length + 0.58}]
+    set middle [expr {$y + $::dac_width / 2.0}]
+    rectangle pdiff $x0 $y $right [expr {$y + $::dac_width}]
+    foreach x [list [expr {$x0 + 0.145}] [expr {$right - 0.145}]] {
+        rectangle pdc [expr {$x - 0.085}] [expr {$middle - 0.085}] [expr {$x + 0.085}] [expr {$middle + 0.085}]
+        rectangle li [expr {$x - 0.085}] [expr {$middle - 0.165}] [expr {$x + 0.085}] [expr {$middle + 0.165}]
+        rectangle mcon [expr {$x - 0.085}] [expr {$middle - 0.085}] [expr {$x + 0.085}] [expr {$middle + 0.085}]
+    }
+}
+
+# poly contacts along a sheet; the metal leaves at x, up or down to a ring edge, or stays
+proc sheet_contact {gate y x ring} {
+    set end [expr {$gate + $::dac_length}]
+    rectangle pc [expr {$gate + 0.3}] [expr {$y - 0.085}] [expr {$end - 0.3}] [expr {$y + 0.085}]
+    rectangle li [expr {$gate + 0.22}] [expr {$y - 0.085}] [expr {$end - 0.22}] [expr {$y + 0.085}]
+    rectangle mcon [expr {$x - 0.5}] [expr {$y - 0.085}] [expr {$x + 0.5}] [expr {$y + 0.085}]
+    rectangle m1 [expr {$x - 0.56}] [expr {$y - 0.145}] [expr {$x + 0.56}] [expr {$y + 0.145}]
+    if {$ring ne ""} {
+        rectangle m1 [expr {$x - 0.115}] [expr {min($y, $ring)}] [expr {$x + 0.115}] [expr {max($y, $ring)}]
+    }
+}
+
+# kit cells, measured once in a scratch cell
+proc measure {device parameters} {
+    load measure_scratch
+    box 0 0 0 0
+    magic::gencell sky130::$device sample {*}$parameters
+    select cell sample
+    set scale [cif scale out]
+    lassign [box values] x1 y1 x2 y2
+    delete
+    load $::cell
+    return [list [expr {($x2 - $x1) * $scale}] [expr {($y2 - $y1) * $scale}]]
+}
+
+proc place_pcell {device parameters x y} {
+    lappend ::pcells($::group) [list $device $parameters [expr {$::origin_x + $x}] [expr {$::origin_y + $y}]]
+    lassign [measure $device $parameters] width height
+    rectangle bounds $x $y [expr {$x + $width}] [expr {$y + $height}]
+    return [list $width $height]
+}
+
+proc resistor_group {name specs} {
+    start_group $name vss
+    set x 0
+    set top 0
+    foreach spec $specs {
+        lassign $spec end_a end_b length segments
+        if {$segments % 2} {
+            error "a bent resistor needs an even number of segments to end on one side"
+        }
+        # magic reads a snake from gds 4.29 um shorter than drawn, less 0.13 um a segment
+        set segment [expr {($length + 4.29 - 0.13 * $segments) / $segments}]
+        set parameters [list w $::resistor_width l [format %.3f $segment] nx $segments snake 1 guard 0]
+        lassign [place_pcell sky130_fd_pr__res_high_po_0p35 $parameters $x 0] width height
+        foreach net [list $end_a $end_b] px [list [expr {$x + 0.175}] [expr {$x + $width - 0.175}]] {
+            rectangle mcon [expr {$px - 0.085}] 0.995 [expr {$px + 0.085}] 1.165
+            via12 $px 1.08
+            pin $net $px 1.08
+        }
+        set x [expr {$x + $width + 2.0}]
+        set top [expr {max($top, $height)}]
+    }
+    guard_ring n vss -1.2 -1.2 [expr {$x - 0.8}] [expr {$top + 1.2}]
+}
+
+proc capacitor_group {name specs} {
+    start_group $name vss
+    set x 0
+    foreach spec $specs {
+        lassign $spec top_net bottom_net side
+        lassign [place_pcell sky130_fd_pr__cap_mim_m3_1 [list w $side l $side] $x 0] width height
+        # pins 2 um above the plate, clear of the mim spacing to other metal3
+        set y [expr {$height + 2.0}]
+        foreach net [list $top_net $bottom_net] px [list [expr {$x + 1.0}] [expr {$x + $width - 0.26}]] {
+            rectangle m4 [expr {$px - 0.2}] [expr {$height - 1.0}] [expr {$px + 0.2}] [expr {$y + 0.3}]
+            rectangle via3 [expr {$px - 0.16}] [expr {$y - 0.16}] [expr {$px + 0.16}] [expr {$y + 0.16}]
+            rectangle m3 [expr {$px - 0.25}] [expr {$y - 0.3}] [expr {$px + 0.25}] [expr {$y + 0.3}]
+            rectangle via2 [expr {$px - 0.14}] [expr {$y - 0.14}] [expr {$px + 0.14}] [expr {$y + 0.14}]
+            rectangle m2 [expr {$px - 0.14}] [expr {$y - 0.185}] [expr {$px + 0.14}] [expr {$y + 0.185}]
+            pin $net $px $y
+        }
+        set x [expr {$x + $width + 2.0}]
+    }
+}
+
+drc off
+load $cell
+
+# dac with its reference units, resistors, capacitors
+dac_array dac
+resistor_group resistors [list \
+    [list px vdd $drop_length $drop_segments] \
+    [list vrefn vr $reference_length $reference_segments]]
+capacitor_group capacitors [list \
+    [list gbl vss $booster_cap] \
+    [list gbr vss $booster_cap] \
+    [list gc vdd $booster_cap] \
+    [list vx vss $reference_cap]]
+
+# steering switches, logic inverters, mode switches and the dac reference follower
+set steering {}
+for {set bit 0} {$bit < 5} {incr bit} {
+    lappend steering \
+        [list nfet $switch_width $switch_length 1 mag$bit [list vss mag${bit}b]] \
+        [list nfet $switch_width $switch_length 1 mag$bit [list sum d$bit]] \
+        [list nfet $switch_width $switch_length 1 mag${bit}b [list d$bit vss]]
+}
+lappend steering \
+    [list nfet $switch_width $switch_length 1 half {vss halfb}] \
+    [list nfet $switch_width $switch_length 1 half {hsum dh}] \
+    [list nfet $switch_width $switch_length 1 halfb {dh vss}] \
+    [list nfet $switch_width $switch_length 1 pol {vss polb}] \
+    [list nfet $switch_width $switch_length 1 pol {fl sum}] \
+    [list nfet $switch_width $switch_length 1 polb {sum fr}] \
+    [list nfet $switch_width $switch_length 1 hpol {vss hpolb}] \
+    [list nfet $switch_width $switch_length 1 hpol {fl hsum}] \
+    [list nfet $switch_width $switch_length 1 hpolb {hsum fr}] \
+    [list nfet $switch_width $switch_length 1 en {vss enb}] \
+    [list nfet $switch_width $switch_length 1 enb {vss vx}] \
+    [list nfet $switch_width $switch_length 1 enb {vss vbn}] \
+    [list nfet $switch_width $switch_length 1 enb {vss cs}] \
+    [list nfet $switch_width $switch_length 1 cal {vss calb}] \
+    [list nfet $switch_width $switch_length 1 calb {vss gcl}] \
+    [list nfet $switch_width $switch_length 1 cal {pm gch}] \
+    [list nfet $switch_width $input_switch_length 1 calb {inn ing}] \
+    [list nfet $switch_width $input_switch_length 1 cal {ing inp}] \
+    [list nfet $switch_width $switch_length 1 tst {atest inn}] \
+    [list nfet $clamp_width $clamp_length 1 gcl {cmp vdd}] \
+    [list nlvt $pass_n_width $switch_length 1 calb {cmp out}] \
+    [list nlvt [expr {double($follower_width) / $follower_fingers}] $follower_length $follower_fingers vx {vr dg vr dg vr}] \
+    [list nfet $ota_load_width $ota_load_length 1 oa {vss oa}] \
+    [list nfet $ota_load_width $ota_load_length 1 oa {vss vx}]
+device_group steering n vss $steering
+
+# logic pmos, off-state pull-ups, clamps, booster bias and loads
+set logic [list \
+    [list pfet $inverter_width $switch_length 1 en {vdd enb}] \
+    [list pfet $switch_width $switch_length 1 en {vdd ib1}] \
+    [list pfet $switch_width $switch_length 1 en {vdd ib2}] \
+    [list pfet $switch_width $switch_length 1 en {vdd dg}] \
+    [list pfet $inverter_width $switch_length 1 cal {vdd calb}] \
+    [list pfet $switch_width $switch_length 1 cal {vdd gch}] \
+    [list pfet $switch_width $switch_length 1 calb {gbl gcl}] \
+    [list pfet $inverter_width $switch_length 1 pol {vdd polb}]]
+for {set bit 0} {$bit < 5} {incr bit} {
+    lappend logic [list pfet $inverter_width $switch_length 1 mag$bit [list vdd mag${bit}b]]
+}
+lappend logic \
+    [list pfet $inverter_width $switch_length 1 half {vdd halfb}] \
+    [list pfet $inverter_width $switch_length 1 hpol {vdd hpolb}] \
+    [list plvt $pass_p_width $pass_p_length 1 cal {cmp out}] \
+    [list plvt $switch_width $sense_p_length 1 gch {cmp vss}] \
+    [list pfet $bias_width $bias_length 1 ib1 {vdd gbl}] \
+    [list pfet $bias_width $bias_length 1 ib1 {vdd gbr}] \
+    [list pfet $switch_width $ota_tail_length 1 ib1 {vdd os}] \
+    [list pfet $boost_load_width $boost_load_length 1 ga {vdd ga}] \
+    [list pfet $boost_load_width $boost_load_length 1 ga {vdd gc}]
+device_group logic p vdd $logic
+
+# dac reference amplifier pair in its own well on os
+device_group reference_pair p os [list \
+    [list dummy pfet $ota_width $ota_length] \
+    [list pfet $ota_width $ota_length 1 vref {os oa}] \
+    [list pfet $ota_width $ota_length 1 vr {os vx}] \
+    [list dummy pfet $ota_width $ota_length]]
+
+# folding sinks around their diode, common centroid
+set sinks [list [list dummy nfet $unit_width $unit_length]]
+foreach side {fl fr fr fl fr fl fl fr vbn fr fl fl fr fl fr fr fl} {
+    lappend sinks [list nfet $unit_width $unit_length 1 vbn [list vss $side]]
+}
+lappend sinks [list dummy nfet $unit_width $unit_length]
+device_group sinks n vss $sinks
+
+# regulated cascodes with their boosters, output-cascode booster
+set booster_finger [expr {double($booster_width) / $booster_fingers}]
+device_group cascodes n vss [list \
+    [list dummy nfet $cascode_width $cascode_length] \
+    [list nlvt $booster_finger $booster_length $booster_fingers fl {vss gbl vss gbl vss}] \
+    [list nfet $cascode_width $cascode_length 1 gbl {fl pm}] \
+    [list nfet $cascode_width $cascode_length 1 gbr {fr cmp}] \
+    [list nlvt $booster_finger $booster_length $booster_fingers fr {vss gbr vss gbr vss}] \
+    [list dummy nfet $cascode_width $cascode_length] \
+    [list nfet $switch_width $boost_follower_length 1 tr {sr vdd}] \
+    [list nfet $switch_width $boost_follower_length 1 tl {sl vdd}] \
+    [list nfet $switch_width $boost_sink_length 1 vbn {vss sr}] \
+    [list nfet $switch_width $boost_sink_length 1 vbn {vss sl}] \
+    [list nfet $boost_tail_width $boost_sink_length 1 vbn {vss bt}] \
+    [list nlvt $boost_pair_width $boost_pair_length 1 sl {bt ga}] \
+    [list nlvt $boost_pair_width $boost_pair_length 1 sr {bt gc}]]
+
+# input pair as a cross-coupled quad, each device in two halves
+set half_fingers [expr {$pair_fingers / 2}]
+set pair_finger [expr {double($pair_width) / $pair_fingers}]
+set left_columns {}
+set right_columns {}
+for {set i 0} {$i <= $half_fingers} {incr i} {
+    lappend left_columns [expr {$i % 2 ? "fl" : "cs"}]
+    lappend right_columns [expr {$i % 2 ? "fr" : "cs"}]
+}
+set pair_left [list plvt $pair_finger $pair_length $half_fingers inp $left_columns]
+set pair_right [list plvt $pair_finger $pair_length $half_fingers ing $right_columns]
+set pair_dummy [list dummy plvt $pair_finger $pair_length]
+device_group input_pair p vdd \
+    [list $pair_dummy $pair_left $pair_right $pair_dummy] \
+    [list $pair_dummy $pair_right $pair_left $pair_dummy]
+
+# tail units with the ib1 diode and the vbn source in the middle
+set tail [list [list dummy pfet $unit_width $unit_length]]
+for {set i 0} {$i < $tail_units / 2} {incr i} {
+    lappend tail [list pfet $unit_width $unit_length 1 ib1 {vdd cs}]
+}
+lappend tail [list pfet $unit_width $unit_length 1 ib1 {vdd ib1}] [list pfet $unit_width $unit_length 1 ib1 {vdd vbn}]
+for {set i 0} {$i < $tail_units / 2} {incr i} {
+    lappend tail [list pfet $unit_width $unit_length 1 ib1 {vdd cs}]
+}
+lappend tail [list dummy pfet $unit_width $unit_length]
+device_group tail p vdd $tail
+
+# pmos cascode mirror, interdigitated, with its cascodes and the ib2 diode
+set mirror_finger [expr {double($mirror_width) / $mirror_fingers}]
+set mirror [list [list dummy pfet $mirror_finger $mirror_length]]
+foreach side {tl tr tr tl tl tr tr tl} {
+    lappend mirror [list pfet $mirror_finger $mirror_length 1 pm [list vdd $side]]
+}
+lappend mirror [list dummy pfet $mirror_finger $mirror_length]
+set top_finger [expr {double($top_cascode_width) / $top_cascode_fingers}]
+lappend mirror \
+    [list pfet $top_finger $top_cascode_length $top_cascode_fingers ib2 {tl pm tl}] \
+    [list plvt $top_finger $top_cascode_length $top_cascode_fingers gc {tr cmp tr}] \
+    [list pfet $diode_width $diode_length 1 ib2 {px ib2}]
+device_group mirror p vdd $mirror
+
+set tiers {
+    {dac resistors capacitors}
+    {steering}
+    {logic reference_pair}
+    {sinks cascodes}
+    {input_pair tail}
+    {mirror}
+}
+
+# group extents
+proc extent {name} {
+    set x1 1e9
+    set y1 1e9
+    set x2 -1e9
+    set y2 -1e9
+    foreach shape $::shapes($name) {
+        lassign $shape - a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc nets_of {pins direction} {
+    set nets {}
+    foreach p $pins {
+        lassign $p net x y way
+        if {$way == $direction && $net ni $nets} {
+            lappend nets $net
+        }
+    }
+    return [lsort $nets]
+}
+
+# tiers bottom up, each with a channel of m3 tracks above it
+set y 0
+set width 0
+set channels {}
+set tier_pins {}
+for {set k 0} {$k < [llength $tiers]} {incr k} {
+    set names [lindex $tiers $k]
+    set height 0
+    foreach name $names {
+        lassign [extent $name] x1 y1 x2 y2
+        set height [expr {max($height, $y2 - $y1)}]
+    }
+    set x 0
+    set placed {}
+    foreach name $names {
+        lassign [extent $name] x1 y1 x2 y2
+        set shift_x($name) [expr {$x - $x1}]
+        set shift_y($name) [expr {$y + $height - $y2}]
+        set x [expr {$x + $x2 - $x1 + $tier_gap}]
+        foreach p $pins($name) {
+            lassign $p net px py way
+            if {$way < 0 && abs($y1 + $shift_y($name) - $y) > 0.001} {
+                error "$name has pins down but is not the tallest group of its tier"
+            }
+            lappend placed [list $net [expr {$px + $shift_x($name)}] [expr {$py + $shift_y($name)}] $way]
+        }
+    }
+    set width [expr {max($width, $x)}]
+    lappend tier_pins $placed
+    set tier_bottom($k) $y
+    set tier_top($k) [expr {$y + $height}]
+    set y $tier_top($k)
+
+    # channel above: tracks for the pins up from this tier, then for the pins down from the next
+    set lower [nets_of $placed 1]
+    set upper {}
+    if {$k + 1 < [llength $tiers]} {
+        set next {}
+        foreach name [lindex $tiers [expr {$k + 1}]] {
+            lappend next {*}$pins($name)
+        }
+        set upper [nets_of $next -1]
+    }
+    set track_y [expr {$y + 1.2}]
+    foreach net $lower {
+        dict set channel_tracks "$k up $net" $track_y
+        set track_y [expr {$track_y + $track_pitch}]
+    }
+    set track_y [expr {$track_y + 0.3}]
+    foreach net $upper {
+        dict set channel_tracks "$k down $net" $track_y
+        set track_y [expr {$track_y + $track_pitch}]
+    }
+    set y [expr {$track_y + 1.0}]
+}
+
+# tracks that a pin reaches: up pins to the channel above, down pins to the channel below
+set track_pins {}
+for {set k 0} {$k < [llength $tiers]} {incr k} {
+    foreach p [lindex $tier_pins $k] {
+        lassign $p net x py way
+        if {$way > 0} {
+            set key "$k up $net"
+        } else {
+            set key "[expr {$k - 1}] down $net"
+        }
+        dict lappend track_pins $key [list $x $py]
+    }
+}
+
+# pins in one half-channel must leave room for their m2 stubs
+dict for {key spots} $track_pins {
+    lassign $key k way net
+    foreach other [dict keys $track_pins "$k $way *"] {
+        if {[lindex $other 2] eq $net} continue
+        foreach a $spots {
+            foreach b [dict get $track_pins $other] {
+                if {abs([lindex $a 0] - [lindex $b 0]) < 0.43} {
+                    error "pins of $net and [lindex $other 2] in channel $k $way are [expr {abs([lindex $a 0] - [lindex $b 0])}] apart"
+                }
+            }
+        }
+    }
+}
+
+# nets on more than one half-channel get an m4 spine right of the tiers
+set spine_left [expr {$width + 1.0}]
+set spined {}
+dict for {key spots} $track_pins {
+    set net [lindex $key 2]
+    lappend half_channels($net) $key
+}
+foreach net [lsort [array names half_channels]] {
+    if {[llength $half_channels($net)] > 1} {
+        set spine_x($net) [expr {$spine_left + [llength $spined] * $spine_pitch + 0.2}]
+        lappend spined $net
+    }
+}
+
+# paint
+proc paint_rectangle {layer x1 y1 x2 y2} {
+    box [format %.3fum [expr {round($x1 * 200) / 200.0}]] [format %.3fum [expr {round($y1 * 200) / 200.0}]] \
+        [format %.3fum [expr {round($x2 * 200) / 200.0}]] [format %.3fum [expr {round($y2 * 200) / 200.0}]]
+    paint $layer
+}
+
+set routing {}
+dict for {key spots} $track_pins {
+    lassign $key k way net
+    set track [dict get $channel_tracks $key]
+    set xs {}
+    foreach spot $spots {
+        lassign $spot x py
+        lappend xs $x
+        if {$way eq "up"} {
+            lappend routing [list m2 [expr {$x - 0.13}] $py [expr {$x + 0.13}] [expr {$track + 0.185}]]
+        } else {
+            lappend routing [list m2 [expr {$x - 0.13}] [expr {$track - 0.185}] [expr {$x + 0.13}] $py]
+        }
+        lappend routing [list m2 [expr {$x - 0.14}] [expr {$track - 0.185}] [expr {$x + 0.14}] [expr {$track + 0.185}]]
+        lappend routing [list via2 [expr {$x - 0.14}] [expr {$track - 0.14}] [expr {$x + 0.14}] [expr {$track + 0.14}]]
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
+    if {[info exists spine_x($net)]} {
+        set x2 [expr {$spine_x($net) + 0.25}]
+        lappend routing [list via3 [expr {$spine_x($net) - 0.16}] [expr {$track - 0.16}] [expr {$spine_x($net) + 0.16}] [expr {$track + 0.16}]]
+        lappend spine_ys($net) $track
+    }
+    lappend routing [list m3 $x1 [expr {$track - 0.2}] $x2 [expr {$track + 0.2}]]
+    if {![info exists label_at($net)]} {
+        set label_at($net) [list m3 [expr {$x2 - 0.3}] $track]
+    }
+}
+foreach net $spined {
+    set y1 [expr {[tcl::mathfunc::min {*}$spine_ys($net)] - 0.25}]
+    set y2 [expr {[tcl::mathfunc::max {*}$spine_ys($net)] + 0.25}]
+    lappend routing [list m4 [expr {$spine_x($net) - 0.2}] $y1 [expr {$spine_x($net) + 0.2}] $y2]
+    set label_at($net) [list m4 $spine_x($net) [expr {($y1 + $y2) / 2.0}]]
+}
+
+set painted {}
+foreach names $tiers {
+    foreach name $names {
+        foreach shape $shapes($name) {
+            lassign $shape layer x1 y1 x2 y2
+            lappend painted [list $layer [expr {$x1 + $shift_x($name)}] [expr {$y1 + $shift_y($name)}] \
+                [expr {$x2 + $shift_x($name)}] [expr {$y2 + $shift_y($name)}]]
+        }
+    }
+}
+lappend painted {*}$routing
+
+set order {nwell pdiff ndiff psubdiff nsubdiff poly pfetlvt nfetlvt li m1 m2 m3 m4 pdc ndc psc nsc pc mcon via1 via2 via3}
+foreach shape $painted {
+    lappend layer_shapes([lindex $shape 0]) $shape
+}
+foreach layer $order {
+    if {[info exists layer_shapes($layer)]} {
+        foreach shape $layer_shapes($layer) {
+            paint_rectangle {*}$shape
+        }
+    }
+}
+
+# kit cells
+foreach names $tiers {
+    foreach name $names {
+        foreach request $pcells($name) {
+            lassign $request device parameters x y
+            set x [expr {round(($x + $shift_x($name)) * 200) / 200.0}]
+            set y [expr {round(($y + $shift_y($name)) * 200) / 200.0}]
+            box ${x}um ${y}um ${x}um ${y}um
+            magic::gencell sky130::$device [string map {sky130_fd_pr__ ""} $device]_[incr pcell_count] {*}$parameters
+        }
+    }
+}
+
+# labels for probing
+set labelled {inp inn out cmp cal pol mag4 mag3 mag2 mag1 mag0 half hpol tst atest vref vrefn ib1 ib2 en vdd vss
+    fl fr gbl gbr gc tr tl pm cs vx vr dg sum hsum px ga sr sl bt ing}
+foreach net $labelled {
+    if {![info exists label_at($net)]} {
+        error "no metal to label $net on"
+    }
+    lassign $label_at($net) layer x y
+    set x [format %.3fum [expr {round($x * 200) / 200.0}]]
+    set y [format %.3fum [expr {round($y * 200) / 200.0}]]
+    box $x $y $x $y
+    label $net c $layer
+}
+
+select top cell
+file mkdir $output_folder
+gds write [file join $output_folder $cell.gds]
+puts "area [expr {[lindex [box size] 0] * [cif scale out]}] x [expr {[lindex [box size] 1] * [cif scale out]}] um"
