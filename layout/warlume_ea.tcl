@@ -496,18 +496,14 @@ proc capacitor_group {name specs} {
 drc off
 load $cell
 
-# dac with its reference units, resistors, capacitors
+# dac with its reference units, resistors, reference capacitor
 dac_array dac
 resistor_group resistors [list \
     [list px vdd $drop_length $drop_segments] \
     [list vrefn vr $reference_length $reference_segments]]
-capacitor_group capacitors [list \
-    [list gbl vss $booster_cap] \
-    [list gbr vss $booster_cap] \
-    [list gc vdd $booster_cap] \
-    [list vx vss $reference_cap]]
+capacitor_group reference_cap [list [list vx vss $reference_cap]]
 
-# steering switches, logic inverters, mode switches and the dac reference follower
+# steering switches, logic inverters and the dac reference follower
 set steering {}
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend steering \
@@ -525,32 +521,21 @@ lappend steering \
     [list nfet $switch_width $switch_length 1 hpol {vss hpolb}] \
     [list nfet $switch_width $switch_length 1 hpol {fl hsum}] \
     [list nfet $switch_width $switch_length 1 hpolb {hsum fr}] \
+    [list nfet $switch_width $switch_length 1 cal {vss calb}] \
     [list nfet $switch_width $switch_length 1 en {vss enb}] \
     [list nfet $switch_width $switch_length 1 enb {vss vx}] \
-    [list nfet $switch_width $switch_length 1 enb {vss vbn}] \
-    [list nfet $switch_width $switch_length 1 enb {vss cs}] \
-    [list nfet $switch_width $switch_length 1 cal {vss calb}] \
-    [list nfet $switch_width $switch_length 1 calb {vss gcl}] \
-    [list nfet $switch_width $switch_length 1 cal {pm gch}] \
-    [list nfet $switch_width $input_switch_length 1 calb {inn ing}] \
-    [list nfet $switch_width $input_switch_length 1 cal {ing inp}] \
-    [list nfet $switch_width $switch_length 1 tst {atest inn}] \
-    [list nfet $clamp_width $clamp_length 1 gcl {cmp vdd}] \
-    [list nlvt $pass_n_width $switch_length 1 calb {cmp out}] \
     [list nlvt [expr {double($follower_width) / $follower_fingers}] $follower_length $follower_fingers vx {vr dg vr dg vr}] \
     [list nfet $ota_load_width $ota_load_length 1 oa {vss oa}] \
     [list nfet $ota_load_width $ota_load_length 1 oa {vss vx}]
 device_group steering n vss $steering
 
-# logic pmos, off-state pull-ups, clamps, booster bias and loads
+# logic pmos, off-state pull-ups, reference tail
 set logic [list \
     [list pfet $inverter_width $switch_length 1 en {vdd enb}] \
     [list pfet $switch_width $switch_length 1 en {vdd ib1}] \
     [list pfet $switch_width $switch_length 1 en {vdd ib2}] \
     [list pfet $switch_width $switch_length 1 en {vdd dg}] \
     [list pfet $inverter_width $switch_length 1 cal {vdd calb}] \
-    [list pfet $switch_width $switch_length 1 cal {vdd gch}] \
-    [list pfet $switch_width $switch_length 1 calb {gbl gcl}] \
     [list pfet $inverter_width $switch_length 1 pol {vdd polb}]]
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend logic [list pfet $inverter_width $switch_length 1 mag$bit [list vdd mag${bit}b]]
@@ -558,13 +543,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
 lappend logic \
     [list pfet $inverter_width $switch_length 1 half {vdd halfb}] \
     [list pfet $inverter_width $switch_length 1 hpol {vdd hpolb}] \
-    [list plvt $pass_p_width $pass_p_length 1 cal {cmp out}] \
-    [list plvt $switch_width $sense_p_length 1 gch {cmp vss}] \
-    [list pfet $bias_width $bias_length 1 ib1 {vdd gbl}] \
-    [list pfet $bias_width $bias_length 1 ib1 {vdd gbr}] \
-    [list pfet $switch_width $ota_tail_length 1 ib1 {vdd os}] \
-    [list pfet $boost_load_width $boost_load_length 1 ga {vdd ga}] \
-    [list pfet $boost_load_width $boost_load_length 1 ga {vdd gc}]
+    [list pfet $switch_width $ota_tail_length 1 ib1 {vdd os}]
 device_group logic p vdd $logic
 
 # dac reference amplifier pair in its own well on os
@@ -574,15 +553,18 @@ device_group reference_pair p os [list \
     [list pfet $ota_width $ota_length 1 vr {os vx}] \
     [list dummy pfet $ota_width $ota_length]]
 
-# folding sinks around their diode, common centroid
+# folding sinks around their diode, common centroid, then their off-state pull-downs
 set sinks [list [list dummy nfet $unit_width $unit_length]]
 foreach side {fl fr fr fl fr fl fl fr vbn fr fl fl fr fl fr fr fl} {
     lappend sinks [list nfet $unit_width $unit_length 1 vbn [list vss $side]]
 }
-lappend sinks [list dummy nfet $unit_width $unit_length]
+lappend sinks \
+    [list dummy nfet $unit_width $unit_length] \
+    [list nfet $switch_width $switch_length 1 enb {vss vbn}] \
+    [list nfet $switch_width $switch_length 1 enb {vss cs}]
 device_group sinks n vss $sinks
 
-# regulated cascodes with their boosters, output-cascode booster
+# regulated cascodes with their boosters, output-cascode booster, mode switches
 set booster_finger [expr {double($booster_width) / $booster_fingers}]
 device_group cascodes n vss [list \
     [list dummy nfet $cascode_width $cascode_length] \
@@ -591,6 +573,13 @@ device_group cascodes n vss [list \
     [list nfet $cascode_width $cascode_length 1 gbr {fr cmp}] \
     [list nlvt $booster_finger $booster_length $booster_fingers fr {vss gbr vss gbr vss}] \
     [list dummy nfet $cascode_width $cascode_length] \
+    [list nlvt $pass_n_width $switch_length 1 calb {cmp out}] \
+    [list nfet $clamp_width $clamp_length 1 gcl {cmp vdd}] \
+    [list nfet $switch_width $switch_length 1 calb {vss gcl}] \
+    [list nfet $switch_width $switch_length 1 cal {pm gch}] \
+    [list nfet $switch_width $input_switch_length 1 calb {inn ing}] \
+    [list nfet $switch_width $input_switch_length 1 cal {ing inp}] \
+    [list nfet $switch_width $switch_length 1 tst {atest inn}] \
     [list nfet $switch_width $boost_follower_length 1 tr {sr vdd}] \
     [list nfet $switch_width $boost_follower_length 1 tl {sl vdd}] \
     [list nfet $switch_width $boost_sink_length 1 vbn {vss sr}] \
@@ -615,7 +604,7 @@ device_group input_pair p vdd \
     [list $pair_dummy $pair_left $pair_right $pair_dummy] \
     [list $pair_dummy $pair_right $pair_left $pair_dummy]
 
-# tail units with the ib1 diode and the vbn source in the middle
+# tail units with the ib1 diode and the vbn source in the middle, then the booster bias
 set tail [list [list dummy pfet $unit_width $unit_length]]
 for {set i 0} {$i < $tail_units / 2} {incr i} {
     lappend tail [list pfet $unit_width $unit_length 1 ib1 {vdd cs}]
@@ -624,33 +613,47 @@ lappend tail [list pfet $unit_width $unit_length 1 ib1 {vdd ib1}] [list pfet $un
 for {set i 0} {$i < $tail_units / 2} {incr i} {
     lappend tail [list pfet $unit_width $unit_length 1 ib1 {vdd cs}]
 }
-lappend tail [list dummy pfet $unit_width $unit_length]
+lappend tail \
+    [list dummy pfet $unit_width $unit_length] \
+    [list pfet $bias_width $bias_length 1 ib1 {vdd gbl}] \
+    [list pfet $bias_width $bias_length 1 ib1 {vdd gbr}]
 device_group tail p vdd $tail
 
-# pmos cascode mirror, interdigitated, with its cascodes and the ib2 diode
+# pmos cascode mirror, interdigitated, with its cascodes, the ib2 diode, clamps and booster loads
 set mirror_finger [expr {double($mirror_width) / $mirror_fingers}]
 set mirror [list [list dummy pfet $mirror_finger $mirror_length]]
 foreach side {tl tr tr tl tl tr tr tl} {
     lappend mirror [list pfet $mirror_finger $mirror_length 1 pm [list vdd $side]]
 }
-lappend mirror [list dummy pfet $mirror_finger $mirror_length]
 set top_finger [expr {double($top_cascode_width) / $top_cascode_fingers}]
 lappend mirror \
+    [list dummy pfet $mirror_finger $mirror_length] \
     [list pfet $top_finger $top_cascode_length $top_cascode_fingers ib2 {tl pm tl}] \
     [list plvt $top_finger $top_cascode_length $top_cascode_fingers gc {tr cmp tr}] \
-    [list pfet $diode_width $diode_length 1 ib2 {px ib2}]
+    [list plvt $pass_p_width $pass_p_length 1 cal {cmp out}] \
+    [list plvt $switch_width $sense_p_length 1 gch {cmp vss}] \
+    [list pfet $diode_width $diode_length 1 ib2 {px ib2}] \
+    [list pfet $switch_width $switch_length 1 calb {gbl gcl}] \
+    [list pfet $switch_width $switch_length 1 cal {vdd gch}] \
+    [list pfet $boost_load_width $boost_load_length 1 ga {vdd ga}] \
+    [list pfet $boost_load_width $boost_load_length 1 ga {vdd gc}]
 device_group mirror p vdd $mirror
 
+capacitor_group booster_caps [list \
+    [list gbl vss $booster_cap] \
+    [list gbr vss $booster_cap] \
+    [list gc vdd $booster_cap]]
+
 set tiers {
-    {dac resistors capacitors}
+    {dac resistors reference_cap}
     {steering}
     {logic reference_pair}
     {sinks cascodes}
     {input_pair tail}
-    {mirror}
+    {mirror booster_caps}
 }
+set capacitor_groups {reference_cap booster_caps}
 
-# group extents
 proc extent {name} {
     set x1 1e9
     set y1 1e9
@@ -666,85 +669,34 @@ proc extent {name} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-proc nets_of {pins direction} {
-    set nets {}
-    foreach p $pins {
-        lassign $p net x y way
-        if {$way == $direction && $net ni $nets} {
-            lappend nets $net
-        }
-    }
-    return [lsort $nets]
+proc median {values} {
+    set sorted [lsort -real $values]
+    return [lindex $sorted [expr {[llength $sorted] / 2}]]
 }
 
-# tiers bottom up, each with a channel of m3 tracks above it
-set y 0
-set width 0
-set channels {}
-set tier_pins {}
+# groups left to right in each tier, with the pins that each half-channel collects
+set x_limit 0
+set track_pins {}
 for {set k 0} {$k < [llength $tiers]} {incr k} {
-    set names [lindex $tiers $k]
     set height 0
-    foreach name $names {
+    foreach name [lindex $tiers $k] {
         lassign [extent $name] x1 y1 x2 y2
         set height [expr {max($height, $y2 - $y1)}]
     }
+    set tier_height($k) $height
     set x 0
-    set placed {}
-    foreach name $names {
+    foreach name [lindex $tiers $k] {
         lassign [extent $name] x1 y1 x2 y2
         set shift_x($name) [expr {$x - $x1}]
-        set shift_y($name) [expr {$y + $height - $y2}]
+        set span($k,$name) [list $x [expr {$x + $x2 - $x1}]]
         set x [expr {$x + $x2 - $x1 + $tier_gap}]
         foreach p $pins($name) {
             lassign $p net px py way
-            if {$way < 0 && abs($y1 + $shift_y($name) - $y) > 0.001} {
-                error "$name has pins down but is not the tallest group of its tier"
-            }
-            lappend placed [list $net [expr {$px + $shift_x($name)}] [expr {$py + $shift_y($name)}] $way]
+            set key [expr {$way > 0 ? "$k up $net" : "[expr {$k - 1}] down $net"}]
+            dict lappend track_pins $key [list [expr {$px + $shift_x($name)}] $py $name]
         }
     }
-    set width [expr {max($width, $x)}]
-    lappend tier_pins $placed
-    set tier_bottom($k) $y
-    set tier_top($k) [expr {$y + $height}]
-    set y $tier_top($k)
-
-    # channel above: tracks for the pins up from this tier, then for the pins down from the next
-    set lower [nets_of $placed 1]
-    set upper {}
-    if {$k + 1 < [llength $tiers]} {
-        set next {}
-        foreach name [lindex $tiers [expr {$k + 1}]] {
-            lappend next {*}$pins($name)
-        }
-        set upper [nets_of $next -1]
-    }
-    set track_y [expr {$y + 1.2}]
-    foreach net $lower {
-        dict set channel_tracks "$k up $net" $track_y
-        set track_y [expr {$track_y + $track_pitch}]
-    }
-    set track_y [expr {$track_y + 0.3}]
-    foreach net $upper {
-        dict set channel_tracks "$k down $net" $track_y
-        set track_y [expr {$track_y + $track_pitch}]
-    }
-    set y [expr {$track_y + 1.0}]
-}
-
-# tracks that a pin reaches: up pins to the channel above, down pins to the channel below
-set track_pins {}
-for {set k 0} {$k < [llength $tiers]} {incr k} {
-    foreach p [lindex $tier_pins $k] {
-        lassign $p net x py way
-        if {$way > 0} {
-            set key "$k up $net"
-        } else {
-            set key "[expr {$k - 1}] down $net"
-        }
-        dict lappend track_pins $key [list $x $py]
-    }
+    set x_limit [expr {max($x_limit, $x - $tier_gap)}]
 }
 
 # pins in one half-channel must leave room for their m2 stubs
@@ -755,25 +707,121 @@ dict for {key spots} $track_pins {
         foreach a $spots {
             foreach b [dict get $track_pins $other] {
                 if {abs([lindex $a 0] - [lindex $b 0]) < 0.43} {
-                    error "pins of $net and [lindex $other 2] in channel $k $way are [expr {abs([lindex $a 0] - [lindex $b 0])}] apart"
+                    error "pins of $net and [lindex $other 2] in channel $k $way are too close"
                 }
             }
         }
     }
 }
 
-# nets on more than one half-channel get an m4 spine right of the tiers
-set spine_left [expr {$width + 1.0}]
-set spined {}
+# nets on more than one half-channel get an m4 spine near their pins, clear of other spines and of the mim caps
 dict for {key spots} $track_pins {
     set net [lindex $key 2]
-    lappend half_channels($net) $key
+    lappend half_channels($net) [lindex $key 0]
+    foreach spot $spots {
+        lappend pin_x($net) [lindex $spot 0]
+    }
 }
+set spined {}
 foreach net [lsort [array names half_channels]] {
     if {[llength $half_channels($net)] > 1} {
-        set spine_x($net) [expr {$spine_left + [llength $spined] * $spine_pitch + 0.2}]
-        lappend spined $net
+        set low [tcl::mathfunc::min {*}$half_channels($net)]
+        set high [tcl::mathfunc::max {*}$half_channels($net)]
+        lappend spined [list $net $low $high [expr {$high - $low}]]
     }
+}
+set spined [lsort -integer -decreasing -index 3 [lsort -index 0 $spined]]
+set placed_spines {}
+foreach entry $spined {
+    lassign $entry net low high
+    set want [median $pin_x($net)]
+    for {set step 0} {$step < 1000} {incr step} {
+        set x [expr {$want + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * $spine_pitch}]
+        if {$x < 1.0 || $x > $x_limit - 1.0} continue
+        set clear 1
+        foreach other $placed_spines {
+            lassign $other ox olow ohigh
+            if {$olow <= $high && $low <= $ohigh && abs($ox - $x) < $spine_pitch} {
+                set clear 0
+                break
+            }
+        }
+        for {set k [expr {$low + 1}]} {$k <= $high} {incr k} {
+            foreach name $capacitor_groups {
+                if {[info exists span($k,$name)]} {
+                    lassign $span($k,$name) a b
+                    if {$x > $a - 1.0 && $x < $b + 1.0} {
+                        set clear 0
+                    }
+                }
+            }
+        }
+        if {$clear} break
+    }
+    set spine_x($net) $x
+    lappend placed_spines [list $x $low $high]
+}
+
+# track intervals, packed left to right into as few tracks as each half-channel needs
+dict for {key spots} $track_pins {
+    lassign $key k way net
+    set xs {}
+    foreach spot $spots {
+        lappend xs [lindex $spot 0]
+    }
+    if {[info exists spine_x($net)]} {
+        lappend xs $spine_x($net)
+        set reach($key) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]]
+    } else {
+        set reach($key) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]]
+    }
+    lassign $reach($key) x1 x2
+    if {$x2 - $x1 < 0.8} {
+        set reach($key) [list $x1 [expr {$x1 + 0.8}]]
+    }
+    lappend intervals($k,$way) [list $key {*}$reach($key)]
+}
+foreach half [array names intervals] {
+    set ends {}
+    foreach interval [lsort -real -index 1 $intervals($half)] {
+        lassign $interval key x1 x2
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] + 0.5 > $x1} {
+            incr slot
+        }
+        if {$slot == [llength $ends]} {
+            lappend ends $x2
+        } else {
+            lset ends $slot $x2
+        }
+        set slot_of($key) $slot
+    }
+    set slots($half) [llength $ends]
+}
+
+# tiers bottom up with their channels
+set y 0
+for {set k 0} {$k < [llength $tiers]} {incr k} {
+    foreach name [lindex $tiers $k] {
+        lassign [extent $name] x1 y1 x2 y2
+        set shift_y($name) [expr {$y + $tier_height($k) - $y2}]
+        if {abs($y1 + $shift_y($name) - $y) > 0.001} {
+            foreach p $pins($name) {
+                if {[lindex $p 3] < 0} {
+                    error "$name has pins down but is not the tallest group of its tier"
+                }
+            }
+        }
+    }
+    set y [expr {$y + $tier_height($k) + 1.2}]
+    foreach way {up down} {
+        set base($k,$way) $y
+        if {[info exists slots($k,$way)]} {
+            set y [expr {$y + $slots($k,$way) * $track_pitch}]
+        }
+        set y [expr {$y + 0.3}]
+    }
+    set y [expr {$y + 0.7}]
 }
 
 # paint
@@ -786,11 +834,10 @@ proc paint_rectangle {layer x1 y1 x2 y2} {
 set routing {}
 dict for {key spots} $track_pins {
     lassign $key k way net
-    set track [dict get $channel_tracks $key]
-    set xs {}
+    set track [expr {$base($k,$way) + $slot_of($key) * $track_pitch}]
     foreach spot $spots {
-        lassign $spot x py
-        lappend xs $x
+        lassign $spot x py name
+        set py [expr {$py + $shift_y($name)}]
         if {$way eq "up"} {
             lappend routing [list m2 [expr {$x - 0.13}] $py [expr {$x + 0.13}] [expr {$track + 0.185}]]
         } else {
@@ -799,23 +846,21 @@ dict for {key spots} $track_pins {
         lappend routing [list m2 [expr {$x - 0.14}] [expr {$track - 0.185}] [expr {$x + 0.14}] [expr {$track + 0.185}]]
         lappend routing [list via2 [expr {$x - 0.14}] [expr {$track - 0.14}] [expr {$x + 0.14}] [expr {$track + 0.14}]]
     }
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
-    if {[info exists spine_x($net)]} {
-        set x2 [expr {$spine_x($net) + 0.25}]
-        lappend routing [list via3 [expr {$spine_x($net) - 0.16}] [expr {$track - 0.16}] [expr {$spine_x($net) + 0.16}] [expr {$track + 0.16}]]
-        lappend spine_ys($net) $track
-    }
+    lassign $reach($key) x1 x2
     lappend routing [list m3 $x1 [expr {$track - 0.2}] $x2 [expr {$track + 0.2}]]
-    if {![info exists label_at($net)]} {
+    if {[info exists spine_x($net)]} {
+        set x $spine_x($net)
+        lappend routing [list via3 [expr {$x - 0.16}] [expr {$track - 0.16}] [expr {$x + 0.16}] [expr {$track + 0.16}]]
+        lappend spine_ys($net) $track
+    } elseif {![info exists label_at($net)]} {
         set label_at($net) [list m3 [expr {$x2 - 0.3}] $track]
     }
 }
-foreach net $spined {
+foreach net [array names spine_x] {
     set y1 [expr {[tcl::mathfunc::min {*}$spine_ys($net)] - 0.25}]
     set y2 [expr {[tcl::mathfunc::max {*}$spine_ys($net)] + 0.25}]
     lappend routing [list m4 [expr {$spine_x($net) - 0.2}] $y1 [expr {$spine_x($net) + 0.2}] $y2]
-    set label_at($net) [list m4 $spine_x($net) [expr {($y1 + $y2) / 2.0}]]
+    set label_at($net) [list m4 $spine_x($net) [expr {$y1 + 0.6}]]
 }
 
 set painted {}
@@ -843,6 +888,7 @@ foreach layer $order {
 }
 
 # kit cells
+set count 0
 foreach names $tiers {
     foreach name $names {
         foreach request $pcells($name) {
@@ -850,12 +896,12 @@ foreach names $tiers {
             set x [expr {round(($x + $shift_x($name)) * 200) / 200.0}]
             set y [expr {round(($y + $shift_y($name)) * 200) / 200.0}]
             box ${x}um ${y}um ${x}um ${y}um
-            magic::gencell sky130::$device [string map {sky130_fd_pr__ ""} $device]_[incr pcell_count] {*}$parameters
+            magic::gencell sky130::$device [string map {sky130_fd_pr__ ""} $device]_[incr count] {*}$parameters
         }
     }
 }
 
-# labels for probing
+# labels for the ports and for probing
 set labelled {inp inn out cmp cal pol mag4 mag3 mag2 mag1 mag0 half hpol tst atest vref vrefn ib1 ib2 en vdd vss
     fl fr gbl gbr gc tr tl pm cs vx vr dg sum hsum px ga sr sl bt ing}
 foreach net $labelled {
@@ -872,4 +918,5 @@ foreach net $labelled {
 select top cell
 file mkdir $output_folder
 gds write [file join $output_folder $cell.gds]
-puts "area [expr {[lindex [box size] 0] * [cif scale out]}] x [expr {[lindex [box size] 1] * [cif scale out]}] um"
+lassign [box size] width height
+puts [format "area %.2f x %.2f um" [expr {$width * [cif scale out]}] [expr {$height * [cif scale out]}]]
