@@ -1,8 +1,7 @@
 .control
-* the sequencer's search, one operating point a code: sign at code 0, count up to the first flip,
-* half step against it, then the residual with the loop closed
-* the state lives in the const plot and is made there first, since let then updates it from
-* every op plot, and an included file loses each unquoted $ reference
+* the sequencer's search, one operating point a code
+* the state is made in the const plot first, since let then updates it from every op plot,
+* and an included file loses each unquoted $ reference
 setplot const
 let level = 0
 let half_level = 0

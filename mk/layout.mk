@@ -1,4 +1,5 @@
 LAYOUT_GDS := build/layout/warlume_ea.gds
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: layout layout-image
@@ -12,3 +13,7 @@ $(LAYOUT_GDS): layout/warlume_ea.tcl
 	@if grep -q "^Error" $(@D)/warlume_ea.log; then grep "^Error" $(@D)/warlume_ea.log >&2; rm -f $@; exit 1; fi
 	@test -s $@
 	@grep "^area" $(@D)/warlume_ea.log
+
+# picture for the documents; the caption and the PNG's Software field name the generator
+layout-image: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/render.py $(LAYOUT_GDS) doc/warlume_ea_layout.png
