@@ -50,9 +50,9 @@ set dac_width 0.5
 set dac_length 16
 set resistor_width 0.35
 set drop_length 128
-set drop_segments 4
+set drop_segments 8
 set reference_length 277
-set reference_segments 8
+set reference_segments 16
 set booster_cap 7
 set reference_cap 14
 
@@ -215,7 +215,7 @@ proc device_row {specs} {
     return $x
 }
 
-proc guard_ring {kind net x1 y1 x2 y2 {pins 1}} {
+proc guard_ring {kind net x1 y1 x2 y2} {
     set t 0.41
     set h [expr {$t / 2.0}]
     if {$kind eq "p"} {
@@ -245,21 +245,22 @@ proc guard_ring {kind net x1 y1 x2 y2 {pins 1}} {
         rectangle $contact $a $b $c $d
         rectangle mcon $a $b $c $d
     }
-    if {$pins} {
-        foreach x [list [expr {$x1 - $h}] [expr {$x2 + $h}]] {
-            via12 $x [expr {$y2 + $h}]
-            pin $net $x [expr {$y2 + $h}]
-        }
+    foreach x [list [expr {$x1 - $h}] [expr {$x2 + $h}]] {
+        via12 $x [expr {$y2 + $h}]
+        pin $net $x [expr {$y2 + $h}]
     }
 }
 
-# one row of devices with pins up, and below it an optional row with pins down
+# one row of devices with pins up, and below it an optional row with pins down; either may be empty
 proc device_group {name kind ring up {down {}}} {
     start_group $name $ring
     set right [device_row $up]
     set bottom [expr {-[deepest $up] - 0.8}]
     if {[llength $down] > 0} {
         set ::origin_y [expr {-[deepest $up] - [deepest $down] - 0.8}]
+        if {[llength $up] == 0} {
+            set ::origin_y [expr {0.25 - [deepest $down]}]
+        }
         set ::flip -1
         set right [expr {max($right, [device_row $down])}]
         set bottom [expr {$::origin_y - 1.0}]
@@ -429,7 +430,7 @@ proc sheet_contact {gate y x ring} {
     }
 }
 
-# kit cells, measured once in a scratch cell
+# kit cells, measured in a scratch cell
 proc measure {device parameters} {
     load measure_scratch
     box 0 0 0 0
@@ -458,9 +459,10 @@ proc resistor_group {name specs} {
         if {$segments % 2} {
             error "a bent resistor needs an even number of segments to end on one side"
         }
-        # magic reads a snake from gds 4.29 um shorter than drawn, less 0.13 um a segment
+        # magic reads a snake from gds 4.29 um shorter than drawn, less 0.13 um a segment;
+        # lengths off the 10 nm grid come out longer still
         set segment [expr {($length + 4.29 - 0.13 * $segments) / $segments}]
-        set parameters [list w $::resistor_width l [format %.3f $segment] nx $segments snake 1 guard 0]
+        set parameters [list w $::resistor_width l [format %.2f $segment] nx $segments snake 1 guard 0]
         lassign [place_pcell sky130_fd_pr__res_high_po_0p35 $parameters $x 0] width height
         foreach net [list $end_a $end_b] px [list [expr {$x + 0.175}] [expr {$x + $width - 0.175}]] {
             rectangle mcon [expr {$px - 0.085}] 0.995 [expr {$px + 0.085}] 1.165
@@ -554,8 +556,12 @@ device_group reference_pair p os [list \
     [list dummy pfet $ota_width $ota_length]]
 
 # folding sinks around their diode, common centroid, then their off-state pull-downs
+set outward {}
+for {set i 0} {$i < $sink_units} {incr i} {
+    lappend outward [expr {$i % 4 == 0 || $i % 4 == 3 ? "fl" : "fr"}]
+}
 set sinks [list [list dummy nfet $unit_width $unit_length]]
-foreach side {fl fr fr fl fr fl fl fr vbn fr fl fl fr fl fr fr fl} {
+foreach side [concat [lreverse $outward] vbn $outward] {
     lappend sinks [list nfet $unit_width $unit_length 1 vbn [list vss $side]]
 }
 lappend sinks \
@@ -619,10 +625,12 @@ lappend tail \
     [list pfet $bias_width $bias_length 1 ib1 {vdd gbr}]
 device_group tail p vdd $tail
 
-# pmos cascode mirror, interdigitated, with its cascodes, the ib2 diode, clamps and booster loads
+# pmos cascode mirror, interdigitated, with its cascodes, the ib2 diode, clamps and booster loads;
+# its pins face the nmos cascodes below, which keeps cmp, out and pm in one channel
 set mirror_finger [expr {double($mirror_width) / $mirror_fingers}]
 set mirror [list [list dummy pfet $mirror_finger $mirror_length]]
-foreach side {tl tr tr tl tl tr tr tl} {
+for {set i 0} {$i < 2 * $mirror_fingers} {incr i} {
+    set side [expr {$i % 4 == 0 || $i % 4 == 3 ? "tl" : "tr"}]
     lappend mirror [list pfet $mirror_finger $mirror_length 1 pm [list vdd $side]]
 }
 set top_finger [expr {double($top_cascode_width) / $top_cascode_fingers}]
@@ -637,7 +645,7 @@ lappend mirror \
     [list pfet $switch_width $switch_length 1 cal {vdd gch}] \
     [list pfet $boost_load_width $boost_load_length 1 ga {vdd ga}] \
     [list pfet $boost_load_width $boost_load_length 1 ga {vdd gc}]
-device_group mirror p vdd $mirror
+device_group mirror p vdd {} $mirror
 
 capacitor_group booster_caps [list \
     [list gbl vss $booster_cap] \
@@ -649,8 +657,8 @@ set tiers {
     {steering}
     {logic reference_pair}
     {sinks cascodes}
-    {input_pair tail}
     {mirror booster_caps}
+    {input_pair tail}
 }
 set capacitor_groups {reference_cap booster_caps}
 
@@ -762,7 +770,9 @@ foreach entry $spined {
     lappend placed_spines [list $x $low $high]
 }
 
-# track intervals, packed left to right into as few tracks as each half-channel needs
+# track intervals, packed into as few tracks as each half-channel needs; the high-impedance
+# nets go first, so they take the tracks nearest their pins
+set near_nets {cmp out pm fl fr inp ing gc gbl gbr tl tr}
 dict for {key spots} $track_pins {
     lassign $key k way net
     set xs {}
@@ -779,24 +789,33 @@ dict for {key spots} $track_pins {
     if {$x2 - $x1 < 0.8} {
         set reach($key) [list $x1 [expr {$x1 + 0.8}]]
     }
-    lappend intervals($k,$way) [list $key {*}$reach($key)]
+    set rank [expr {$net in $near_nets ? 0 : 1}]
+    lappend intervals($k,$way) [list $key {*}$reach($key) $rank]
 }
 foreach half [array names intervals] {
-    set ends {}
-    foreach interval [lsort -real -index 1 $intervals($half)] {
+    set used {}
+    foreach interval [lsort -integer -index 3 [lsort -real -index 1 $intervals($half)]] {
         lassign $interval key x1 x2
         set slot 0
-        while {$slot < [llength $ends] && [lindex $ends $slot] + 0.5 > $x1} {
+        while {$slot < [llength $used]} {
+            set free 1
+            foreach taken [lindex $used $slot] {
+                lassign $taken a b
+                if {$a < $x2 + 0.5 && $x1 < $b + 0.5} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
             incr slot
         }
-        if {$slot == [llength $ends]} {
-            lappend ends $x2
-        } else {
-            lset ends $slot $x2
+        if {$slot == [llength $used]} {
+            lappend used {}
         }
+        lset used $slot [concat [lindex $used $slot] [list [list $x1 $x2]]]
         set slot_of($key) $slot
     }
-    set slots($half) [llength $ends]
+    set slots($half) [llength $used]
 }
 
 # tiers bottom up with their channels
@@ -834,7 +853,11 @@ proc paint_rectangle {layer x1 y1 x2 y2} {
 set routing {}
 dict for {key spots} $track_pins {
     lassign $key k way net
-    set track [expr {$base($k,$way) + $slot_of($key) * $track_pitch}]
+    if {$way eq "up"} {
+        set track [expr {$base($k,up) + $slot_of($key) * $track_pitch}]
+    } else {
+        set track [expr {$base($k,down) + ($slots($k,down) - 1 - $slot_of($key)) * $track_pitch}]
+    }
     foreach spot $spots {
         lassign $spot x py name
         set py [expr {$py + $shift_y($name)}]
