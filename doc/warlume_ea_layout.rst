@@ -1,0 +1,107 @@
+Amplifier layout
+================
+
+The error amplifier with its trim DAC (warlume_ea) is drawn by one Magic Tcl script,
+layout/warlume_ea.tcl, on sky130A. Transistors and guard rings are painted by procedures in the
+script. The two res_high_po resistors and the four MIM capacitors come from the
+kit's Magic device generators. Every placement and every wire is computed by the script, and
+no router or layout library is used.
+
+.. image:: warlume_ea_layout.png
+
+Floorplan
+---------
+
+Devices are placed in groups, each inside a guard ring: a substrate tie ring (vss) around
+an NMOS group and an n-well tie ring around a PMOS group. Groups stand side by side in tiers,
+and the tiers are stacked with a routing channel above each.
+
+======  ====================================================================================
+tier    groups
+======  ====================================================================================
+0       current DAC array, res_high_po resistors (px drop, DAC reference), 14x14 MIM on vx
+1       steering switches, logic inverters (NMOS), DAC reference follower and loads
+2       logic inverters (PMOS) and pull-ups, DAC reference pair in a separate well on os
+3       folding sinks, regulated cascodes with boosters, output-cascode booster, mode switches
+4       PMOS cascode mirror with its cascodes, ib2 diode and clamps, 7x7 MIM booster capacitors
+5       input pair, tail units with the ib1 diode and the booster bias
+======  ====================================================================================
+
+The mirror's pins face down, into the same channel as the NMOS cascodes, so that cmp, out and
+pm stay within one channel.
+
+Matching
+--------
+
+Each half of the input pair (6 fingers of 7 um, L 0.5 um) forms a cross-coupled quad with the
+other device's half: inp, ing over ing, inp, with an lvt dummy at each end of both rows.
+
+The 16 folding-sink units are laid out as ABBA groups, mirrored about the vbn diode in the
+middle of the row, with a dummy at each end. The 12 tail units sit six on each side of the ib1
+diode and the vbn source. The two mirror devices are split into 8 um fingers in ABBA order
+between dummies.
+
+The DAC array holds the 6 reference diode units, the 31 bit units and the 2 half-cell units in
+3 columns of 13. The units of a column share one poly gate sheet (dg). Each bit's units are
+placed point-symmetric about the centre unit, which is bit 0, and the half-cell pair straddles
+it. A row of dummy units lies above and below each column, and a dummy column on each side.
+The map is the table dac_map at the top of the script.
+
+Wiring
+------
+
+Every device terminal that is not on its ring's net ends in a metal2 pin. The pin's stub runs
+up (or down) into the channel, where each net has a metal3 track. Tracks of different nets
+share a line where their extents do not overlap, and the high-impedance nets (cmp, out, pm,
+fl, fr, inp, ing, gc, gbl, gbr, tl, tr) take the tracks nearest their pins. A net with
+tracks in more than one channel is joined by a metal4 spine placed near its pins, clear of
+other spines and of the MIM capacitors.
+
+Every port, and the inner nets fl, fr, gbl, gbr, gc, tr, tl, pm, cs, vx, vr, dg, sum, hsum,
+px, ga, sr, sl, bt and ing, carries a label on its track or spine in the top cell, so the
+extracted netlist keeps these names for probes.
+
+Magic reads a bent resistor from GDS shorter than drawn (4.29 um, less 0.13 um a segment), and
+lengths off the 10 nm grid read longer. The segment length is corrected for this, so the
+extracted lengths are 128.03 um and 276.99 um against 128 um and 277 um.
+
+Building and checking
+---------------------
+
+======================================================  ================================================
+command                                                 result
+======================================================  ================================================
+``make layout``                                         build/layout/warlume_ea.gds
+``make layout-image``                                   doc/warlume_ea_layout.png, from layout/render.py
+``signoff extract signoff/warlume_ea.toml warlume_ea``  the match, and build/extracted/warlume_ea.spice
+``signoff run signoff/warlume_ea.toml``                 DRC, LVS, extraction, offset bench and fault
+======================================================  ================================================
+
+The layout is compared with build/xschem/warlume_ea.spice, which must be the schematic without
+estimated wire loads. The offset bench (benches/offset.sp) runs the sequencer's search on the
+extracted amplifier, one operating point a code, with the bias, sink and sense resistor
+schematics and the kit's nand2 detector. Its search script, benches/offset.ctl, is tested by
+the tests/cases/offset_* decks.
+
+Results
+-------
+
+Figures of one ``signoff run signoff/warlume_ea.toml`` (8 mismatch samples a corner).
+
+=========================================  ===========================================
+item                                       result
+=========================================  ===========================================
+DRC, KLayout deck and Magic full rules     no violation
+LVS                                        157 devices and 22 ports match
+cell area                                  169.0 um x 141.7 um (23,992 um²)
+wiring capacitance, whole cell             1705 fF
+wiring capacitance on cmp, out             32 fF, 27 fF
+residual offset, tt                        0.229 mV at most (sample 3)
+residual offset, ss_cold                   0.274 mV at most (sample 2)
+residual offset, ff_hot                    0.275 mV at most (sample 6), limit 0.75 mV
+planted fault (tests/faults)               a bit-4 unit wired to bit 3, caught by LVS
+=========================================  ===========================================
+
+The wiring load on cmp is above the 25 fF that the late-decision term of the residual budget
+assumed. The offset bench finds operating points and does not see that term, which the
+channel's transient calibration bench does.
