@@ -1,4 +1,6 @@
 .control
+set num_threads=1
+
 * the sequencer's search, one operating point a code
 * the state is made in the const plot first, since let then updates it from every op plot,
 * and an included file loses each unquoted $ reference
