@@ -9,6 +9,7 @@ layout: $(LAYOUT_GDS)
 # magic writes its scratch files into the folder it runs in, so it runs inside build/layout
 $(LAYOUT_GDS): layout/warlume_ea.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && LAYOUT_FOLDER=. magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/warlume_ea.tcl < /dev/null > warlume_ea.log 2>&1
 	@if grep -q "^Error" $(@D)/warlume_ea.log; then grep "^Error" $(@D)/warlume_ea.log >&2; rm -f $@; exit 1; fi
 	@test -s $@
