@@ -20,16 +20,27 @@ rforce force out 1e12
 set num_threads=1
 save v(gate) i(vled) i(vforce) v(kh) v(vrefn)
 
-* dimming level corrected twice by the sense current over the sense resistance just measured, so that
-* the sink carries the named current whatever offset the trim code adds, then the same at 1 mA
+* sense resistance from a first point at full scale, where the loop regulates at any trim code
+alter vdimsrc dc = 0.2
 op
 let sense_ohms = (v(kh) - v(vrefn)) / (-i(vled))
-let vdim_next = vdim_volts + (iled_ma / 1000 + i(vled)) * sense_ohms
+set sense_value = "$&sense_ohms"
+
+* dimming level then corrected three times by the current error times that resistance, for the named
+* current and then for 1 mA, so that the sink carries them whatever offset the trim code adds
+let vdim_next = vdim_volts
 set vdim_value = "$&vdim_next"
 alter vdimsrc dc = $vdim_value
 op
-let sense_ohms = (v(kh) - v(vrefn)) / (-i(vled))
-let vdim_next = $vdim_value + (iled_ma / 1000 + i(vled)) * sense_ohms
+let vdim_next = $vdim_value + (iled_ma / 1000 + i(vled)) * $sense_value
+set vdim_value = "$&vdim_next"
+alter vdimsrc dc = $vdim_value
+op
+let vdim_next = $vdim_value + (iled_ma / 1000 + i(vled)) * $sense_value
+set vdim_value = "$&vdim_next"
+alter vdimsrc dc = $vdim_value
+op
+let vdim_next = $vdim_value + (iled_ma / 1000 + i(vled)) * $sense_value
 set vdim_value = "$&vdim_next"
 alter vdimsrc dc = $vdim_value
 op
@@ -39,18 +50,15 @@ set gate_value = "$&gate_v"
 echo "gate_v = $&gate_v"
 echo "led_ma = $&led_ma"
 
-let sense_ohms = (v(kh) - v(vrefn)) / (-i(vled))
-let vdim_next = $vdim_value + (low_ma / 1000 + i(vled)) * sense_ohms
+let vdim_next = $vdim_value + (low_ma / 1000 + i(vled)) * $sense_value
 set vdim_low_value = "$&vdim_next"
 alter vdimsrc dc = $vdim_low_value
 op
-let sense_ohms = (v(kh) - v(vrefn)) / (-i(vled))
-let vdim_next = $vdim_low_value + (low_ma / 1000 + i(vled)) * sense_ohms
+let vdim_next = $vdim_low_value + (low_ma / 1000 + i(vled)) * $sense_value
 set vdim_low_value = "$&vdim_next"
 alter vdimsrc dc = $vdim_low_value
 op
-let sense_ohms = (v(kh) - v(vrefn)) / (-i(vled))
-let vdim_next = $vdim_low_value + (low_ma / 1000 + i(vled)) * sense_ohms
+let vdim_next = $vdim_low_value + (low_ma / 1000 + i(vled)) * $sense_value
 set vdim_low_value = "$&vdim_next"
 alter vdimsrc dc = $vdim_low_value
 op

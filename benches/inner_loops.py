@@ -124,14 +124,27 @@ vjoin out gate 0
 
 .control
 set num_threads=1
+* sense resistance from a first point at full scale, where the loop regulates at any trim code
+alter vdimsrc dc = 0.2
 op
 let sense_ohms = (v(kh) - v(vrefn)) / (-i(vled))
-let vdim_next = vdim_volts + (iled_ma / 1000 + i(vled)) * sense_ohms
+set sense_value = "$&sense_ohms"
+
+* dimming level then corrected three times by the current error times that resistance, so that the
+* sink carries the named current whatever offset the trim code adds
+let vdim_next = vdim_volts
 set vdim_value = "$&vdim_next"
 alter vdimsrc dc = $vdim_value
 op
-let sense_ohms = (v(kh) - v(vrefn)) / (-i(vled))
-let vdim_next = $vdim_value + (iled_ma / 1000 + i(vled)) * sense_ohms
+let vdim_next = $vdim_value + (iled_ma / 1000 + i(vled)) * $sense_value
+set vdim_value = "$&vdim_next"
+alter vdimsrc dc = $vdim_value
+op
+let vdim_next = $vdim_value + (iled_ma / 1000 + i(vled)) * $sense_value
+set vdim_value = "$&vdim_next"
+alter vdimsrc dc = $vdim_value
+op
+let vdim_next = $vdim_value + (iled_ma / 1000 + i(vled)) * $sense_value
 set vdim_value = "$&vdim_next"
 alter vdimsrc dc = $vdim_value
 op
