@@ -50,8 +50,9 @@ CROSSING_RUN := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner 
 # a missed row stops neither the run nor the table, which lists it; the table's writer then fails
 crossings: all
 	-$(CROSSING_RUN) --out build/crossings
-	python3 -B benches/crossings_table.py build/crossings/spec doc/crossings.rst \
-	  "$(CROSSING_RUN)" signoff/warlume.limits.toml signoff/warlume.toml
+	python3 -B benches/crossings_table.py build/crossings/spec doc/crossings.rst "$(CROSSING_RUN)" \
+	  "warlume_ea extracted from its layout and the other blocks as schematics" \
+	  signoff/warlume.limits.toml signoff/warlume.toml benches/crossings.toml
 
 clean:
 	rm -rf build

@@ -14,7 +14,18 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | dac step | at least 0.45, at most 0.6 | 0.5 | mV | ss_hot | 0.5 | 0.5 | met on the schematic |
 """
 
-CONFIG = """
+CORNERS = "".join(f"""
+[[corner]]
+name = "{name}"
+process = "ss"
+vdd = 1.62
+temp = 85
+res = "high"
+cap = "high"
+params = {{vcath = 0.5}}
+""" for name in ("ss_hot", "ff_cold", "ss_passives_low", "ff_passives_high"))
+
+CONFIG = CORNERS + """
 [[spec]]
 name = "gain"
 about = "gain at the gate"
@@ -70,7 +81,7 @@ class Whole(unittest.TestCase):
             folder = pathlib.Path(folder)
             (folder / "values.csv").write_text(csv_text)
             (folder / "table.md").write_text(table_text)
-            self.status = crossings_table.main(folder, [CONFIG], folder / "out.rst", "make crossings")
+            self.status = crossings_table.main(folder, [CONFIG], folder / "out.rst", "make crossings", "the schematics")
             return (folder / "out.rst").read_text()
 
     def test_miss_is_listed_and_marked(self):
@@ -92,7 +103,7 @@ class Whole(unittest.TestCase):
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(FileNotFoundError):
-                crossings_table.main(folder, [CONFIG], pathlib.Path(folder) / "out.rst", "make crossings")
+                crossings_table.main(folder, [CONFIG], pathlib.Path(folder) / "out.rst", "make crossings", "the schematics")
 
     def test_garbled_value_fails(self):
         with self.assertRaises(crossings_table.TableError):
@@ -101,6 +112,14 @@ class Whole(unittest.TestCase):
     def test_garbled_table_fails(self):
         with self.assertRaises(crossings_table.TableError):
             self.run_main(values([("gain", "ss_hot", 85)]), table_text="no table here\n")
+
+    def test_corner_definitions_written(self):
+        text = self.run_main(values([("gain", "ss_hot", 85)]))
+        self.assertIn("   * - ss_passives_low\n     - ss\n     - 1.62 V", text)
+
+    def test_missing_corner_definition_fails(self):
+        with self.assertRaises(crossings_table.TableError):
+            crossings_table.corner_table([CORNERS.split("[[corner]]")[1].join(["[[corner]]", ""])])
 
     def test_empty_run_fails(self):
         with self.assertRaises(crossings_table.TableError):
