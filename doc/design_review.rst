@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
 the plan and the limits. Each finding below was shown with a failing case, and the plan was
 changed where it held. A second reading of the plan added cases S1 to S3. The last column
 names the test or run that now covers each case; bench names refer to signoff/warlume.toml.
-The figures of those runs are in the README, all from the schematic.
+The figures of those runs are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +131,8 @@ The figures of those runs are in the README, all from the schematic.
 Changes since the review
 ------------------------
 
-The first cut moved away from the plan in the points below. They have not had a review of
-their own yet, and the pending list says so.
+The first cut moved away from the plan in the points below. The review of the first cut read
+them and found no serious fault beyond V1.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +143,8 @@ their own yet, and the pending list says so.
    * - The trim DAC's unit current is (vref - vrefn) over a res_high_po resistor, set by a
        small regulating amplifier inside warlume_ea, which gains the pins vref and vrefn.
      - The bias holds the input pair's gm times R flat, so the LSB follows vref and a
-       resistor ratio over process and temperature (S3).
+       resistor ratio over process and temperature (S3). The step therefore scales with the
+       reference (V1).
    * - The DAC reference resistor returns to vrefn, so kl carries about 0.72 uA.
      - Returned to vss it would see kl rise with the LED current, and the LSB found at enable
        (no LED current) would differ from the LSB in regulation by about 1.4% at 20 mA, an
@@ -155,3 +156,103 @@ their own yet, and the pending list says so.
        test switch from kh to atest.
      - Without the enable the DAC reference self-biased at 3.9 uA with the bias off. hpol lets
        the half cell go with the held direction when code 31 never flips (R7).
+
+Review of the first cut
+-----------------------
+
+One reviewer read the built channel (leaf schematics, top, sequencer, benches, configuration
+and pending list) for serious faults that no bench would catch, ran cases at 30 mismatch
+seeds, at the crossings and under supply and load steps, and read the cal bench's waveforms.
+The circuit held everywhere but at the headroom, and four findings were in the benches.
+Figures in the last column come from one ``signoff run signoff/warlume.toml`` with warlume_ea
+extracted from its layout and the other blocks as schematics, unless a crossing run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - cal ran with vref at 100 mV, where the trim step is half the product's 0.53 mV (tt,
+       sample 7: raw -5.29 mV, code 21). The residual read 0.161 mV where the product gives
+       about 0.29 mV, and a raw offset beyond 8 mV ran out of codes in the bench only.
+     - serious
+     - cal runs at the 200 mV reference. The README and the design notes state that the
+       trim step scales with the reference.
+     - Rows residual_offset (worst 0.370 mV, ff_hot sample 4) and cal_time (48.52 us) on the
+       corrected cal bench, which also prints the LED current's overshoot at the release.
+   * - V2
+     - startup passed with a dead bias: with ib1 and ib2 at leakage no sample lay below 90%
+       of the final current, and the start read 0 us.
+     - serious
+     - The start is timed against fixed currents (1.4 uA on ib1, 0.6 uA on ib2), so a dead
+       bias reads the whole window. Rows bound ib1 and ib2.
+     - Rows bias_startup, bias_ib1 (1.75 to 2.73 uA) and bias_ib2 (0.78 to 1.30 uA). The
+       planted fault bias_kick_gate (start-up pull-down gate on ng) fails bias_startup.
+   * - V3
+     - trim_lsb, trim_range and trim_dnl ran without mismatch, so a unit's 1.4% sigma never
+       reached the DNL limit.
+     - moderate
+     - 8 samples on the trim rows.
+     - Rows trim_lsb (0.514 to 0.556 mV), trim_range (15.8 mV least) and trim_dnl
+       (0.165 LSB worst), 8 samples.
+   * - V4
+     - loop, line and headroom ran at code 0 only. At a full-scale code the DAC takes much of
+       the folding current (estimate: 15 degrees less margin).
+     - serious
+     - loop at codes +31 and -31 with the half cell set with the code, at 1 and 20 mA, and
+       headroom at both full-scale codes. The full-scale codes lower the output branch's
+       current and so raise the ceiling by about 22 mV, so code 0 stays the headroom's worst.
+     - Rows phase_margin_full_code (74.5 deg worst, ff_hot, code 31, 20 mA, against 79.2 deg
+       at code 0) and gate_headroom_full_code (203.5 mV worst, ss_cold).
+   * - V5
+     - The half cell was printed and judged by nothing.
+     - moderate
+     - Rows on the half cell, 8 samples, between 0.4 and 0.6 LSB.
+     - Rows trim_half_up (0.461 LSB least) and trim_half_down (0.478 LSB least).
+   * - V6
+     - Headroom also missed at ss, 1.62 V, 85 C: 104 mV, with the ceiling at 1.27 V.
+     - serious
+     - The output branch's PMOS cascode gained a booster that holds tr equal to tl, and the
+       top-device drop fell from about 0.14 to 0.09 V at ss, -40 C. A wider sink alone gave
+       at most 36 to 52 mV.
+     - Rows gate_headroom (181.8 mV, ss_cold) and gate_headroom_temperature (-40 and 85 C at
+       every corner), gain_high_gate and gain_low_gate (80 dB at the 20 mA and 1 mA gates:
+       98.8 and 87.0 dB worst). make crossings: 217 mV at ss, 1.62 V, 85 C.
+
+The reviewer estimated, and did not find failing, the boosters' small-signal margin, their
+recovery after enable and release (about 24 mA at 20 mA for a microsecond at tt), the DAC
+reference loop, the filter capacitors on vrefn and the en and hpol pins. The inner-loop bench
+now breaks each local loop at the gate it drives (rows inner_booster_left, inner_booster_right,
+inner_booster_output and inner_dac_reference, 60 degrees at every corner; 72.8 deg worst), and
+the cal bench prints the overshoot at the release (20.2 to 26.7% over the three corners and 8
+samples, no row).
+
+Changes in the second cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - change
+     - reason
+   * - The output cascode (M43) is lvt and boosted: nfet followers shift tr and tl down to an
+       lvt pair whose output gc drives M43's gate, with 100 fF from gc to vdd.
+     - V6. The gain stays at 80 dB up to 1.43 V at ss, -40 C (1.34 V before).
+   * - The top-device drop resistor is L = 128 um (was 170 um).
+     - With the booster holding the mirror's drain voltages equal, the mirror needs only
+       about 5 kT/q of drop, which raises the ceiling.
+   * - The DAC reference loop's capacitor on vx is 14 x 14 um (was 10 x 10 um).
+     - 61.5 degrees at ff, -40 C and 20 mA before, 71 degrees and more now.
+   * - spice/warlume.spice holds a level warlume_regulator (bias, amplifier, sink, sense
+       resistor, detector and switch drivers) under warlume_core.
+     - The loop, headroom, line and inner-loop benches hold it, so that they run at the
+       200 mV reference with the dimming level set at any trim code.
+   * - warlume_ea is drawn (layout/warlume_ea.tcl), and its schematic no longer carries
+       estimated wire loads.
+     - Every row of signoff/warlume.toml simulates the extracted amplifier.

@@ -45,12 +45,49 @@ Time reversal in the Icarus shim
    ``$&`` values are empty. Shared control fragments in benches/ use ``let``, ``meas`` and
    ``echo`` only, and the decks keep ``set`` and ``alterparam`` in their own blocks.
 
+Stopped clock kept its breakpoints
+   The dim bench stopped the clock by multiplying a free-running pulse by a time window, so
+   the pulse source still set a breakpoint every 0.5 us for the whole 1 ms run, and the
+   simulator took about 32,000 points (dim at tt, 100 mV: 79 s). The clock is now a pulse
+   train of a set count, which leaves no breakpoints once it stops: 5,900 points and 28 s,
+   and the same sense error to 1 uV.
+
+Dimming level set from a 10 ohm guess
+   The loop and headroom benches first set the dimming level for a named current by assuming
+   10 ohm of sense resistance. At ff, -40 C with the resistors at their low corner (about
+   8.2 ohm) the step from 20 mA to 1 mA drove the dimming level to -3.8 mV, the loop sat
+   with no current, and the gain at the 1 mA gate read 22 dB (make crossings). The benches
+   now measure the sense resistance at full scale and correct the level by the current error
+   times it. The crossings then gave 85 dB and more at the 1 mA gate.
+
+Line bench overflow with the dimming filter
+   The line bench at ff, 1.62 V, -40 C stopped with an exponent overflow in the dc sweep while
+   it held the whole core, filter included (make crossings). It now holds the regulation
+   loop alone with the dimming level behind the filter's output section, as loop and
+   headroom do, and runs at every corner and crossing.
+
+Start-up bench that could not fail
+   The start-up bench timed the bias against 90% of its own final current, so a bias that
+   never started read 0 us. It now times the start against fixed currents (1.4 uA on ib1 and
+   0.6 uA on ib2, the lower bounds of the bias rows), so a dead bias reads the whole window.
+   The planted fault bias_kick_gate (start-up pull-down gate on ng) reads 11 us at tt and
+   ss_cold, and at ff_hot its stolen current doubles ib1 to 5.3 uA.
+
+Calibration bench at half the reference
+   The cal bench ran with the reference at 100 mV. The trim DAC's unit current is the
+   reference over a resistor, so its step there was half the product's and the residual
+   read about half of what the product gives. The bench now runs at 200 mV.
+
 DC sweeps slow under the sign-off command
    The sign-off command runs ngspice with ngbehavior=hsa. In that mode each point of a dc
    sweep of the channel core took about 1,000 Newton iterations against 22 without it (line
    bench at tt: 124 s against 2 s of analysis). The line and headroom sweeps now use 19 and 73
    points, and the headroom bench forces the amplifier output with a bench source instead of
-   sweeping its input through the open-loop gain.
+   sweeping its input through the open-loop gain. The slowdown comes from the HSPICE
+   compatibility mode (ngbehavior hs): the same headroom deck took 70,000 iterations with it
+   and 6,400 without. Holding the regulation loop without the dimming filter's res_xhigh_po
+   and sweeping only from the gate to the rail brought the headroom bench from 50 s to 9 to
+   17 s.
 
 Blocks
 ------
@@ -92,10 +129,27 @@ Filter preset from the lumped formula
    channel benches.
 
 Output ceiling at ss, -40 C and 1.62 V
-   The amplifier's gain falls below 80 dB above 1.34 V at ss, -40 C and 1.62 V, while the
-   sink gate needs 1.25 V at 20 mA, which leaves 91 mV of the 150 mV asked. The PMOS
-   cascode of the output branch is not boosted, and its output resistance falls as the
-   output nears the rail. Open.
+   The amplifier's gain fell below 80 dB above 1.34 V at ss, -40 C and 1.62 V, while the
+   sink gate needs 1.25 V at 20 mA, which left 91 mV of the 150 mV asked (104 mV at ss,
+   85 C). The output branch's PMOS cascode was not boosted, so its output resistance fell
+   from 270 Mohm at 1.0 V to 14 Mohm at 1.39 V. Runs of the headroom bench on netlist copies
+   (not kept) tried a longer top stack (L = 2 um: 101 mV), a cascode four times wider
+   (116 mV at ss, -40 C and 136 mV at ss, 85 C) and a sink twice as wide (128 mV and 163 mV),
+   none with margin. The cascode now has a gain booster that holds tr equal to tl: nfet
+   followers shift tr and tl down to an lvt pair whose output drives the cascode, now lvt so
+   that its gate stays in the booster's range, and the top-device drop resistor is shorter
+   (L = 170 to 128 um). The same bench then gave 183 mV at ss, -40 C and 218 mV at ss, 85 C.
+
+Output-cascode booster margin
+   The first booster loop had 55 to 57 degrees at every corner (loop broken at the cascode
+   gate, crossover 5 to 9 MHz). A 7 x 7 um MIM capacitor from gc to vdd lowers the crossover
+   to 1.3 to 2.8 MHz and gives 76 to 80 degrees (inner-loop runs on the schematic).
+
+DAC reference loop margin
+   With the 10 x 10 um capacitor on vx the DAC reference loop had 61.5 degrees at ff, -40 C
+   and 20 mA (the loop bench of that time set the reference to the LED current times 10 ohm).
+   The capacitor is now 14 x 14 um, and at the 200 mV reference the loop has 71 to 77 degrees
+   at every corner and crossing.
 
 False operating point at full duty
    One mismatch sample of bench dim at 200 mV started from an operating point with vdim at
@@ -126,6 +180,12 @@ DAC reference off current
    With the bias off the DAC reference settled self-biased and drew 3.9 uA. The amplifier
    now has an enable pin, tied to bias_en, with off-state switches (0.3 nA at tt, bench
    startup).
+
+Bent res_high_po reads short from GDS
+   Magic reads a bent res_high_po drawn by the kit's generator shorter than drawn, by about
+   4.29 um less 0.13 um a segment, and a length off the 10 nm grid reads longer. The
+   layout's two snake resistors are drawn with corrected segments and extract at 128.03 and
+   276.99 um against 128 and 277 um.
 
 Calibration recovery from the rails
    During calibration cmp took 1.3 us to leave the low rail. Clamps active only in cal hold
