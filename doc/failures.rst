@@ -78,6 +78,12 @@ Calibration bench at half the reference
    reference over a resistor, so its step there was half the product's and the residual
    read about half of what the product gives. The bench now runs at 200 mV.
 
+Variables lost in an included control file
+   In a control block read through ``.include``, an unquoted ``$name`` reference is lost, and
+   the search of the offset bench read empty values. benches/offset.ctl keeps its state in
+   vectors of the const plot, made before the first operating point, which every later plot
+   can read and update.
+
 DC sweeps slow under the sign-off command
    The sign-off command runs ngspice with ngbehavior=hsa. In that mode each point of a dc
    sweep of the channel core took about 1,000 Newton iterations against 22 without it (line
