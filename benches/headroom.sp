@@ -50,6 +50,11 @@ set gate_value = "$&gate_v"
 echo "gate_v = $&gate_v"
 echo "led_ma = $&led_ma"
 
+* a point away from its named current voids the run
+if abs(led_ma - iled_ma) gt 0.05 * iled_ma
+  echo "Error: led current off its named value"
+end
+
 let vdim_next = $vdim_value + (low_ma / 1000 + i(vled)) * $sense_value
 set vdim_low_value = "$&vdim_next"
 alter vdimsrc dc = $vdim_low_value
@@ -67,6 +72,11 @@ let led_low_ma = -i(vled) * 1000
 set gate_low_value = "$&gate_low"
 echo "gate_low_v = $&gate_low"
 echo "led_low_ma = $&led_low_ma"
+
+* a point away from its named current voids the run
+if abs(led_low_ma - low_ma) gt 0.05 * low_ma
+  echo "Error: led current off its named value"
+end
 
 * open loop at 1 mA: the sink held at its gate voltage, the amplifier output forced by a bench source
 alter rjoin 1e12

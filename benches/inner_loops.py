@@ -150,6 +150,9 @@ alter vdimsrc dc = $vdim_value
 op
 let led_ma = -i(vled) * 1000
 echo "led_ma = $&led_ma"
+if abs(led_ma - iled_ma) gt 0.05 * iled_ma
+  echo "Error: led current off its named value"
+end
 .endc
 """
 
@@ -190,7 +193,7 @@ def main():
     text = deck(header, opened, current) + control("xreg.xea", opened_nets)
     run = folder / "inner_loops.sp"
     run.write_text(text + ".end\n")
-    done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "inner_loops.log").write_text(log)
     if done.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):

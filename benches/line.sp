@@ -37,6 +37,11 @@ let current_low_ma = current_low * 1000
 let end_shift_pct = (current_high - current_low) / current_low * 100
 echo "current_shift_pct = $&current_shift_pct"
 echo "current_low_ma = $&current_low_ma"
+
+* a point away from its named current voids the run
+if abs(current_low_ma - iled_ma) gt 0.05 * iled_ma
+  echo "Error: led current off its named value"
+end
 echo "end_shift_pct = $&end_shift_pct"
 .endc
 .end

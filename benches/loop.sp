@@ -39,6 +39,11 @@ op
 let led_ma = -i(vled) * 1000
 let gate_v = v(gate)
 echo "led_ma = $&led_ma"
+
+* a point away from its named current voids the run
+if abs(led_ma - iled_ma) gt 0.05 * iled_ma
+  echo "Error: led current off its named value"
+end
 echo "gate_v = $&gate_v"
 .endc
 .control

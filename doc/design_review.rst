@@ -218,8 +218,8 @@ extracted from its layout and the other blocks as schematics, unless a crossing 
      - Headroom also missed at ss, 1.62 V, 85 C: 104 mV, with the ceiling at 1.27 V.
      - serious
      - The output branch's PMOS cascode gained a booster that holds tr equal to tl, and the
-       top-device drop fell from about 0.14 to 0.09 V at ss, -40 C. A wider sink alone gave
-       at most 36 to 52 mV.
+       top-device drop fell from about 0.14 to 0.09 V at ss, -40 C. A second sink array,
+       which the review found to lower the gate by only 36 to 52 mV, was not needed.
      - Rows gate_headroom (181.8 mV, ss_cold) and gate_headroom_temperature (-40 and 85 C at
        every corner), gain_high_gate and gain_low_gate (80 dB at the 20 mA and 1 mA gates:
        98.8 and 87.0 dB worst). make crossings: 217 mV at ss, 1.62 V, 85 C.

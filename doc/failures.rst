@@ -187,6 +187,13 @@ DAC reference off current
    now has an enable pin, tied to bias_en, with off-state switches (0.3 nA at tt, bench
    startup).
 
+Output node wiring above its budget
+   The residual budget's late-decision term assumed about 25 fF on the amplifier's internal
+   output cmp. The extracted layout puts 32 fF of wiring on cmp (27 fF on out), because cmp
+   runs from the output cascodes to the switch, the clamps and the detector. It was not
+   redrawn: the cal bench simulates the extraction through the transient search and gives a
+   residual of at most 0.370 mV against 0.75 mV (one signoff run of signoff/warlume.toml).
+
 Bent res_high_po reads short from GDS
    Magic reads a bent res_high_po drawn by the kit's generator shorter than drawn, by about
    4.29 um less 0.13 um a segment, and a length off the 10 nm grid reads longer. The

@@ -58,7 +58,7 @@ The model agreement, logic bench, logic reset and flow rows have no bench yet an
 
 The drawn amplifier alone, `signoff run signoff/warlume_ea.toml`: zero DRC errors (KLayout deck and Magic's full rules), LVS matched (157 devices, 22 ports), 169.0 × 141.7 µm, 1,705 fF of extracted wiring, and a residual offset after the calibration search of at most 0.275 mV (ff_hot, 8 samples a corner, limit 0.75 mV). Its bench finds the code by operating points, so it sees the DC terms of the residual. The cal bench above sees the dynamic ones as well.
 
-The cal bench also prints the LED current's overshoot at the release that ends calibration, with the reference at 200 mV and pwm high: 20.2 to 26.7% over 20 mA (about 24 to 25 mA for a microsecond), over the three corners and 8 samples. It has no row.
+The cal bench also prints the LED current's overshoot at the release that ends calibration, with the reference at 200 mV and pwm high: 20.2 to 26.7% over 20 mA (a peak of about 24 to 25 mA), over the three corners and 8 samples. It has no row.
 
 The crossings of the specification's ranges beyond these corners (ss at 1.62 V and 85 C, ff at 1.62 V and −40 C, and the passives against the transistors) are run by `make crossings`, outside CI. Their table is doc/crossings.rst, and every row shown there is met.
 
