@@ -8,10 +8,11 @@ CONFIG := signoff/warlume.toml
 
 .PHONY: all netlists channel test bench-test signoff check crossings clean
 
-all: netlists rtl
+all: netlists rtl model
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
 
 netlists: $(NETLISTS)
 
