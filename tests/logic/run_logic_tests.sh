@@ -7,7 +7,7 @@ build=build/logic
 cosim=build/rtl/warlume_cal_cosim.vvp
 mkdir -p "$build" || exit 1
 
-for tool in iverilog vvp ngspice timeout; do
+for tool in iverilog vvp ngspice timeout yosys; do
   if ! command -v "$tool" > /dev/null; then
     echo "logic-test: $tool not found" >&2
     exit 1
@@ -29,6 +29,9 @@ else
   echo "logic-test: the Icarus bench did not compile" >&2
   result=1
 fi
+
+# reset test of the synthesised netlist, against copies that must fail
+tests/logic/test_logic_reset.sh || result=1
 
 # co-simulation through the SPICE fragment
 # ngspice waits forever when d_cosim cannot open its .vvp, so the file is checked
