@@ -2,7 +2,7 @@
 
 Warlume is one backlight current-sink channel of a phone power-management chip, on SKY130. A PWM duty D becomes an analog reference vdim = D × 200 mV through a gated reference and a two-section RC filter. An error amplifier drives a 5 V NMOS sink until the 10 Ω Kelvin sense resistor carries vdim / 10 Ω, up to 20 mA. The amplifier is never chopped. Its offset is removed at every enable by a 6-bit trim DAC (sign and five magnitude bits) that counts up until a standard-cell detector flips, and the first code that flips is held with a half step against it.
 
-Every analog block is a transistor-level xschem schematic, the sequencer is SystemVerilog co-simulated in ngspice, and the whole channel calibrates and regulates at every corner. The error amplifier with its trim DAC (warlume_ea) is drawn in Magic, extracted, and simulated from its extraction in every bench of the channel. The real-number model, the logic's own benches and flow, and the datasheet are not built yet.
+Every analog block is a transistor-level xschem schematic, the sequencer is SystemVerilog co-simulated in ngspice, and the whole channel calibrates and regulates at every corner. The error amplifier with its trim DAC (warlume_ea) is drawn in Magic, extracted, and simulated from its extraction in every bench of the channel. The real-number model, the logic's own bench and the datasheet are not built yet.
 
 The trim DAC's unit current is the reference (vref − vrefn) over a resistor, so the trim step scales with the reference: 0.50 to 0.57 mV at the product's 200 mV over the corners, crossings and samples run, and half that at 100 mV. Every calibration bench therefore runs at 200 mV.
 
@@ -54,7 +54,7 @@ Figures of one `signoff run signoff/warlume.toml` (about 10 minutes on eight cor
 | amplifier gain at the 20 mA and the 1 mA gate, −40 and 85 C (headroom) | at least 80 dB | 98.8 dB, 87.0 dB | ff_hot, 85 C |
 | local loops: folding-node boosters, output-cascode booster, DAC reference (inner) | at least 60 deg | 79.7, 72.8, 73.2 deg | ff_hot, 20 mA |
 
-The model agreement, logic bench, logic reset and flow rows have no bench yet and stand in signoff/pending with the model and the datasheet.
+The model agreement, logic bench and logic reset rows have no bench yet and stand in signoff/pending with the model and the datasheet. The flow rows were run alone with `signoff sim signoff/warlume.toml flow`: no routing, antenna or DRC violation, and a worst slack of 0.188 ns (hold at the fast corner). doc/flow.rst gives the flow and the reset test of the synthesised sequencer.
 
 The drawn amplifier alone, `signoff run signoff/warlume_ea.toml`: zero DRC errors (KLayout deck and Magic's full rules), LVS matched (157 devices, 22 ports), 169.0 × 141.7 µm, 1,705 fF of extracted wiring, and a residual offset after the calibration search of at most 0.275 mV (ff_hot, 8 samples a corner, limit 0.75 mV). Its bench finds the code by operating points, so it sees the DC terms of the residual. The cal bench above sees the dynamic ones as well.
 
@@ -68,7 +68,7 @@ Items not built yet are listed with their reasons in signoff/pending, which ever
 
 ## Set-up and use
 
-The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45 with its d_cosim Icarus bridge (ivlng), Icarus Verilog, Magic, netgen, KLayout, Python 3 and make. The sign-off command `signoff` is a tool the project needs: it runs the benches at every corner, checks and extracts the layout, and judges each figure against the specification's limits, which are copied unchanged into signoff/warlume.limits.toml and signoff/warlume_ea.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on the pending list.
+The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45 with its d_cosim Icarus bridge (ivlng), Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout, Python 3 and make. The sign-off command `signoff` is a tool the project needs: it runs the benches at every corner, checks and extracts the layout, and judges each figure against the specification's limits, which are copied unchanged into signoff/warlume.limits.toml and signoff/warlume_ea.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on the pending list.
 
 | command | what it does |
 |---|---|
@@ -76,6 +76,7 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | `make check` | the tests: sequencer and measurement tests, then the layout and `signoff run` on every configuration in signoff/, and the pending list |
 | `make layout` | draws warlume_ea with layout/warlume_ea.tcl into build/layout/ |
 | `make layout-image` | renders doc/warlume_ea_layout.png from the layout |
+| `make flow` | the sequencer from RTL to GDS in the stock OpenROAD flow, timed at the slow and fast corners, into build/flow/ |
 | `make crossings` | the crossing corners, outside CI, written to doc/crossings.rst |
 
 `make check` is what CI runs (.ci/run). On a clean clone with eight cores it took 10 minutes of wall time and 77 CPU-minutes; the longest single run was channel at tt (131 s while the other runs shared the cores).
@@ -87,12 +88,13 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | xschem/ | the five leaf schematics and their symbols, edited in xschem |
 | spice/ | warlume.spice: the top (warlume_regulator, warlume_core and warlume) |
 | rtl/ | warlume_cal.sv, the calibration sequencer |
+| flow/ | the sequencer's OpenROAD-flow-scripts configuration, SDC, run script, sign-off timing and figure reader |
 | layout/ | the Magic Tcl script of warlume_ea and the layout picture's generator |
 | benches/ | the ngspice decks and command benches that signoff runs, their rigs, measurement fragments and scripts, the co-simulation wrapper (cosim/), and the crossings' configuration and table writer |
 | signoff/ | the configurations, the limits copies and the pending list |
-| mk/ | make fragments: the sequencer's build and tests, the layout |
+| mk/ | make fragments: the sequencer's build and tests, the layout, the flow |
 | tests/ | test decks of the measurement fragments (cases/), tests of the scripts, the sequencer's testbench (logic/) and the planted faults (faults/) |
-| doc/ | design review, design failures, crossings, the amplifier's layout |
+| doc/ | design review, design failures, crossings, the amplifier's layout, the sequencer's flow and reset test |
 
 ## Benches
 
@@ -103,6 +105,7 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | channel | vdd ramp with en high, rst_n released after the ramp, 50% duty from the settled filter | function_tt, function |
 | loop | op and ac on warlume_regulator, loop broken between amplifier and sink gate (Tian's two injections), at trim codes 0 and ±31 | phase_margin, phase_margin_full_code |
 | inner | command bench: each local loop of warlume_ea opened at the gate it drives (benches/inner_loops.py) | inner_booster_left, inner_booster_right, inner_booster_output, inner_dac_reference |
+| flow | command bench: flow/run_flow.sh, the sequencer through the stock flow, then timed at the slow and fast corners with a 5% derate | flow_violations, flow_slack |
 | line | dc on warlume_regulator, cath from 0.5 to 5 V at 20 mA, current read at cath | current_shift |
 | iq | steady regulation at 10 mA with the clock running | quiescent_current |
 | headroom | dc on warlume_regulator at 20 mA and 1 mA, then the amplifier's gain from the gate to the rail | gate_headroom and its temperature and full-code rows, gain_high_gate, gain_low_gate |
