@@ -13,6 +13,7 @@ all: netlists rtl model
 include mk/logic.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/flow.mk
 
 netlists: $(NETLISTS)
 
