@@ -211,3 +211,37 @@ Headroom with the sense resistor at its high corner
    An 8,000 um sink gave 162 mV of headroom once the sense resistor's high corner and its
    metal straps were included. The sink went to 10,000 um and the straps were widened,
    giving 177 mV against a 1.42 V ceiling.
+
+Model block runs drew another part
+   The first model bench took the trim steps from a deck with the regulator alone. At the same
+   seed its raw offset was -2.76 mV where the transistor calibration's was -0.003 mV (ss_cold,
+   sample 2), because the kit draws mismatch in the order of the instances. The steps and the
+   calibration entry now run on the channel's own netlist, with sources in the sequencer's
+   place (benches/model_sequencer.spice), and both raw offsets agree to 0.1 uV.
+
+Hand reruns of a signoff run folder drew another part
+   An ngspice rerun of a run's deck by hand, without signoff's .spiceinit (ngbehavior=hsa),
+   draws different mismatch. Such a rerun showed an amplifier that seemed stuck low at a
+   positive offset, and it was in fact another part with a raw offset of about -4.5 mV. Reruns
+   now set SPICE_USERINIT_DIR to the run's spice folder.
+
+Model's first decisions
+   A model that flipped as soon as the offset changed sign held code -1 where the transistors
+   held 0 (raw offset +0.079 mV, tt), because the entry into calibration kicks cmp down to
+   about 0.35 V, and the sign is read 1 us later, before the output has climbed back over the
+   detector's threshold. The model then took the entry's level, dead time and slew rate from
+   two timed entries. At a raw offset of -0.003 mV (ss_cold, sample 2) it still held code 1
+   where the transistors held 0: the output's own recovery after the entry crosses the
+   threshold between the sign decision and the first judged sample. The recovery is now
+   sampled at 0.3, 0.6, 1 and 2 us after an entry at code 0.
+
+Closed-loop bandwidth from the reference
+   The model bench first read the loop's bandwidth from kh over vdim with the reference
+   driven. The ratio rose above 1 at high frequency, because the reference reaches kh through
+   the DAC's reference as well as through the filter, and no -3 dB point was found. The
+   bandwidth is now 0.35 over the rise time of kh after one trim step.
+
+Settling record against the uncalibrated target
+   The power-up settling record first measured the sense voltage against vdim plus the raw
+   offset, taken before calibration, and reported 30 ms to 0.1 mV. The target is now taken
+   once done rises.

@@ -45,12 +45,13 @@ module warlume_d2v_model #(
     last_ns = now_ns;
   endtask
 
-  // state from a settled start at the present pwm level, as the channel benches start
-  task automatic settle();
+  // state from a settled start at a duty's mean, as the channel benches start
+  task automatic settle(input real duty);
     real mid_s, vdim_s;
-    steady(pwm ? vref : 0.0, mid_s, vdim_s);
+    steady(duty * vref, mid_s, vdim_s);
     mid = mid_s;
     vdim = vdim_s;
+    last_ns = $realtime;
   endtask
 
   initial begin

@@ -128,12 +128,17 @@ module warlume_ea_model #(
   end
 
   // outside calibration the output drives the sink gate, which the loop holds at its level
+  // the output moves on its own only in calibration, so it is stepped only then
   always @(posedge cal) begin
     advance();
     entry_ns = $realtime;
     driven = 0.0;
     level = entry_level;
     evaluate();
+    while (cal) begin
+      #(STEP_NS);
+      evaluate();
+    end
   end
 
   always @(negedge cal) begin
@@ -144,10 +149,5 @@ module warlume_ea_model #(
 
   always @(pol or mag or half or hpol)
     evaluate();
-
-  always begin
-    #(STEP_NS);
-    evaluate();
-  end
 
 endmodule

@@ -72,7 +72,7 @@ module warlume_model_cal_tb;
       mode = "cal";
     #(3.0 * CLOCK_NS);
     rst_n = 1'b1;
-    dut.filter.settle();
+    dut.filter.settle(1.0);
 
     if (mode == "cal") begin
       calibrate(cal_time_us);

@@ -1,0 +1,49 @@
+import pathlib
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+
+import records  # noqa: E402
+
+
+class Figures(unittest.TestCase):
+    def test_named_values(self):
+        text = "vdim_ripple_uv = 60.04\nother = 1\nvdim_mean_error_uv = -0.13\n"
+        self.assertEqual(records.figures(text, ("vdim_ripple_uv", "vdim_mean_error_uv")),
+                         {"vdim_ripple_uv": 60.04, "vdim_mean_error_uv": -0.13})
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(records.RecordError):
+            records.figures("vdim_ripple_uv = 60\n", ("vdim_ripple_uv", "vdim_mean_error_uv"))
+        with self.assertRaises(records.RecordError):
+            records.figures("vdim_ripple_uv = 6o\n", ("vdim_ripple_uv",))
+
+
+class ParameterSets(unittest.TestCase):
+    def test_runs_found_by_label(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for label in ("tt", "ss_cold_sample_2"):
+                path = pathlib.Path(folder, "spec/model", label)
+                path.mkdir(parents=True)
+                (path / "model_parameters.txt").write_text("vref_v 0.2\n")
+            sets = records.parameter_sets(pathlib.Path(folder))
+            self.assertEqual(sorted(sets), ["ss_cold_sample_2", "tt"])
+
+    def test_no_runs_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(records.RecordError):
+                records.parameter_sets(pathlib.Path(folder))
+
+
+class Table(unittest.TestCase):
+    def test_columns_padded(self):
+        text = records.table([("tt", "0.412")], ("run", "worst residual (mV)"))
+        lines = text.splitlines()
+        self.assertEqual(lines[0], "=== ===================")
+        self.assertEqual(lines[3], "tt  0.412")
+
+
+if __name__ == "__main__":
+    unittest.main()
