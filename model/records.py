@@ -65,6 +65,14 @@ def parameter_sets(runs):
     return {run_label(path.parent): path for path in found}
 
 
+def first_run(sets, corner):
+    """The corner's run without mismatch, else its first sample."""
+    for label in (corner, f"{corner}_sample_1"):
+        if label in sets:
+            return sets[label]
+    raise RecordError(f"no run at {corner}")
+
+
 def sweep(label, parameters):
     values = run(CAL, parameters, "+mode=sweep", f"+points={SWEEP_POINTS}",
                  names=("residual_mv", "worst_raw_offset_mv", "sweep_low_mv", "sweep_high_mv"))
@@ -96,9 +104,7 @@ def main(runs, out, rst, command):
     runs, out, rst = pathlib.Path(runs), pathlib.Path(out), pathlib.Path(rst)
     out.mkdir(parents=True, exist_ok=True)
     sets = parameter_sets(runs)
-    nominal = {corner: sets[corner] for corner in CORNERS if corner in sets}
-    if len(nominal) != len(CORNERS):
-        raise RecordError(f"nominal runs missing: {sorted(set(CORNERS) - set(nominal))}")
+    nominal = {corner: first_run(sets, corner) for corner in CORNERS}
 
     workers = int(os.environ.get("RECORD_JOBS", os.cpu_count() or 1))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -148,8 +154,9 @@ Filter ripple
 -------------
 
 Peak-to-peak ripple of vdim in the periodic state after calibration, and the error of its mean
-against D x 200 mV (leakage), with the 200 mV reference. Every duty and frequency run is in
-ripple.csv beside the run's data.
+against D x 200 mV (leakage), with the 200 mV reference. The parameters are those of tt without
+mismatch and of the first mismatch sample at ss_cold and ff_hot. Every duty and frequency run
+is in ripple.csv beside the run's data.
 
 {table(ripple_rows, ("corner", "pwm (kHz)", "duty", "ripple (uV p-p)", "mean error (uV)"))}
 

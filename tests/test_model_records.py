@@ -47,3 +47,12 @@ class Table(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class FirstRun(unittest.TestCase):
+    def test_nominal_before_sample(self):
+        sets = {"tt": "a", "tt_sample_1": "b", "ss_cold_sample_1": "c", "ss_cold_sample_2": "d"}
+        self.assertEqual(records.first_run(sets, "tt"), "a")
+        self.assertEqual(records.first_run(sets, "ss_cold"), "c")
+        with self.assertRaises(records.RecordError):
+            records.first_run(sets, "ff_hot")
