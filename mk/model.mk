@@ -1,14 +1,22 @@
 MODEL_SOURCES := model/warlume_model_params.sv model/warlume_d2v_model.sv model/warlume_ea_model.sv \
   model/warlume_loop_model.sv model/warlume_channel_model.sv rtl/warlume_cal.sv
 MODEL_VVP := build/model/warlume_model_cal_tb.vvp
+LOGIC_BENCH_VVP := build/model/warlume_logic_tb.vvp
 
 .PHONY: model model-parameters
 
-model: $(MODEL_VVP)
+model: $(MODEL_VVP) $(LOGIC_BENCH_VVP)
 
 $(MODEL_VVP): $(MODEL_SOURCES) model/tb/warlume_model_cal_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s warlume_model_cal_tb -o $@ $^
+
+logic-test: $(LOGIC_BENCH_VVP)
+
+# the logic bench: the sequencer's rtl in the channel model, checked against the model's parameters
+$(LOGIC_BENCH_VVP): $(MODEL_SOURCES) model/tb/warlume_logic_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s warlume_logic_tb -o $@ $^
 
 # the typical parts' parameters for the logic bench, from the model bench's block runs
 MODEL_PARAMETERS_RUN := build/model/parameters

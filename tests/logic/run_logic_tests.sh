@@ -33,6 +33,9 @@ fi
 # reset test of the synthesised netlist, against copies that must fail
 tests/logic/test_logic_reset.sh || result=1
 
+# logic bench around the channel model, against broken copies and bad inputs
+tests/logic/test_logic_bench.sh || result=1
+
 # co-simulation through the SPICE fragment
 # ngspice waits forever when d_cosim cannot open its .vvp, so the file is checked
 # first and the run is bounded as well.
