@@ -2,7 +2,7 @@
 
 Warlume is one backlight current-sink channel of a phone power-management chip, on SKY130. A PWM duty D becomes an analog reference vdim = D × 200 mV through a gated reference and a two-section RC filter. An error amplifier drives a 5 V NMOS sink until the 10 Ω Kelvin sense resistor carries vdim / 10 Ω, up to 20 mA. The amplifier is never chopped. Its offset is removed at every enable by a 6-bit trim DAC (sign and five magnitude bits) that counts up until a standard-cell detector flips, and the first code that flips is held with a half step against it.
 
-Every analog block is a transistor-level xschem schematic, the sequencer is SystemVerilog co-simulated in ngspice, and the whole channel calibrates and regulates at every corner. The error amplifier with its trim DAC (warlume_ea) is drawn in Magic, extracted, and simulated from its extraction in every bench of the channel. The real-number model, the logic's own bench and the datasheet are not built yet.
+Every analog block is a transistor-level xschem schematic, the sequencer is SystemVerilog co-simulated in ngspice, and the whole channel calibrates and regulates at every corner. The error amplifier with its trim DAC (warlume_ea) is drawn in Magic, extracted, and simulated from its extraction in every bench of the channel. The sequencer's RTL is also checked in the channel's real-number model by the logic bench. The model's agreement row and the datasheet are not built yet.
 
 The trim DAC's unit current is the reference (vref − vrefn) over a resistor, so the trim step scales with the reference: 0.50 to 0.57 mV at the product's 200 mV over the corners, crossings and samples run, and half that at 100 mV. Every calibration bench therefore runs at 200 mV.
 
@@ -54,7 +54,7 @@ Figures of one `signoff run signoff/warlume.toml` (about 10 minutes on eight cor
 | amplifier gain at the 20 mA and the 1 mA gate, −40 and 85 C (headroom) | at least 80 dB | 98.8 dB, 87.0 dB | ff_hot, 85 C |
 | local loops: folding-node boosters, output-cascode booster, DAC reference (inner) | at least 60 deg | 79.7, 72.8, 73.2 deg | ff_hot, 20 mA |
 
-The model agreement, logic bench and logic reset rows have no bench yet and stand in signoff/pending with the model and the datasheet. The flow rows were run alone with `signoff sim signoff/warlume.toml flow`: no routing, antenna or DRC violation, and a worst slack of 0.188 ns (hold at the fast corner). doc/flow.rst gives the flow and the reset test of the synthesised sequencer.
+The model agreement row has no bench yet and stands in signoff/pending with the model and the datasheet. The logic rows were run alone with `signoff sim signoff/warlume.toml logic`: 0 failures of 200 checks and 0 unknown outputs, in about 4 s. doc/logic.rst gives the cases. The flow rows were run alone with `signoff sim signoff/warlume.toml flow`: no routing, antenna or DRC violation, and a worst slack of 0.188 ns (hold at the fast corner). doc/flow.rst gives the flow and the reset test of the synthesised sequencer.
 
 The drawn amplifier alone, `signoff run signoff/warlume_ea.toml`: zero DRC errors (KLayout deck and Magic's full rules), LVS matched (157 devices, 22 ports), 169.0 × 141.7 µm, 1,705 fF of extracted wiring, and a residual offset after the calibration search of at most 0.275 mV (ff_hot, 8 samples a corner, limit 0.75 mV). Its bench finds the code by operating points, so it sees the DC terms of the residual. The cal bench above sees the dynamic ones as well.
 
@@ -94,7 +94,7 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | signoff/ | the configurations, the limits copies and the pending list |
 | mk/ | make fragments: the sequencer's build and tests, the layout, the flow |
 | tests/ | test decks of the measurement fragments (cases/), tests of the scripts, the sequencer's testbench (logic/) and the planted faults (faults/) |
-| doc/ | design review, design failures, crossings, the amplifier's layout, the sequencer's flow and reset test |
+| doc/ | design review, design failures, crossings, the amplifier's layout, the sequencer's flow and reset test, the logic bench |
 
 ## Benches
 
@@ -105,6 +105,7 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | channel | vdd ramp with en high, rst_n released after the ramp, 50% duty from the settled filter | function_tt, function |
 | loop | op and ac on warlume_regulator, loop broken between amplifier and sink gate (Tian's two injections), at trim codes 0 and ±31 | phase_margin, phase_margin_full_code |
 | inner | command bench: each local loop of warlume_ea opened at the gate it drives (benches/inner_loops.py) | inner_booster_left, inner_booster_right, inner_booster_output, inner_dac_reference |
+| logic | command bench: benches/logic_bench.sh, the sequencer's RTL in the channel model at the typical parts' parameters (25 calibrations, en and rst_n dropped, the clock stopped, test mode), then benches/logic_reset.sh | logic_bench, logic_reset |
 | flow | command bench: flow/run_flow.sh, the sequencer through the stock flow, then timed at the slow and fast corners with a 5% derate | flow_violations, flow_slack |
 | line | dc on warlume_regulator, cath from 0.5 to 5 V at 20 mA, current read at cath | current_shift |
 | iq | steady regulation at 10 mA with the clock running | quiescent_current |
@@ -117,4 +118,4 @@ The benches on warlume_regulator set the dimming level behind the filter's outpu
 
 The channel benches start the dimming filter from its own settled state: the operating point is taken with the filter driven at its mean, so leakage into mid and vdim is included, and the run starts at the PWM phase where both nodes stand above their means by the same small amount (benches/settled_start.inc). The clock is a pulse train of a set count. The dim bench stops it in its low phase once done is set; the channel and iq benches keep it running.
 
-Planted faults, each a patch in tests/faults applied to a copy: bias_kick_gate (the start-up pull-down's gate on ng, caught by bias_startup) and dac_unit_wrong_bit (a bit-4 DAC unit wired to bit 3 in the layout, caught by LVS).
+Planted faults, each a patch in tests/faults applied to a copy: bias_kick_gate (the start-up pull-down's gate on ng, caught by bias_startup), dac_unit_wrong_bit (a bit-4 DAC unit wired to bit 3 in the layout, caught by LVS) and flip_late (the sequencer holds the code applied when the registered flip arrives, one above the code that flipped, caught by logic_bench with 38 failures).
