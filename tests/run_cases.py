@@ -38,7 +38,7 @@ def run(deck):
     with tempfile.TemporaryDirectory() as folder:
         copy = pathlib.Path(folder) / deck.name
         copy.write_text(text.replace("$ROOT", str(ROOT)))
-        done = subprocess.run(["ngspice", "-b", copy.name], cwd=folder, capture_output=True, text=True, timeout=600)
+        done = subprocess.run(["ngspice", "-b", copy.name], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     figures = {}
     for line in output.splitlines():

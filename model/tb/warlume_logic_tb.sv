@@ -437,7 +437,7 @@ module warlume_logic_tb;
     read_parameters();
     full_up = trim(1'b0, 31, 1'b0, 1'b0);
     full_down = trim(1'b1, 31, 1'b0, 1'b0);
-    dut.filter.settle();
+    dut.filter.settle(1.0);
 
     repeat (3) @(negedge clk);
     check_reset("power-up");

@@ -52,13 +52,15 @@ module warlume_model_cal_tb;
     en = 1'b1;
     start_ns = $realtime;
     cycles = 0;
+    // done is read just after each edge, once the edge has updated it
     while (done !== 1'b1 && cycles < DONE_LIMIT) begin
       @(posedge clk);
+      #1;
       cycles++;
     end
     if (done !== 1'b1)
       $fatal(1, "model: done never rose");
-    cal_time_us = ($realtime - start_ns) / 1000.0;
+    cal_time_us = ($realtime - 1.0 - start_ns) / 1000.0;
     #(5.0 * CLOCK_NS);
   endtask
 

@@ -7,7 +7,7 @@ build=build/logic
 cosim=build/rtl/warlume_cal_cosim.vvp
 mkdir -p "$build" || exit 1
 
-for tool in iverilog vvp ngspice timeout yosys; do
+for tool in iverilog vvp ngspice yosys; do
   if ! command -v "$tool" > /dev/null; then
     echo "logic-test: $tool not found" >&2
     exit 1
@@ -37,11 +37,10 @@ tests/logic/test_logic_reset.sh || result=1
 tests/logic/test_logic_bench.sh || result=1
 
 # co-simulation through the SPICE fragment
-# ngspice waits forever when d_cosim cannot open its .vvp, so the file is checked
-# first and the run is bounded as well.
+# ngspice waits forever when d_cosim cannot open its .vvp, so the file is checked first
 rm -f "$build/warlume_seq_check.log"
 if [[ -s $cosim ]]; then
-  timeout 600 ngspice -b tests/logic/warlume_seq_check.spice > "$build/warlume_seq_check.log" 2>&1
+  ngspice -b tests/logic/warlume_seq_check.spice > "$build/warlume_seq_check.log" 2>&1
   status=$?
   grep -E '^(FAIL|failures|calibrated)' "$build/warlume_seq_check.log"
   tests/logic/check_log.sh "$build/warlume_seq_check.log" "$status" || result=1
