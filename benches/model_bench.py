@@ -45,13 +45,19 @@ STEP_FIGURES = (*(f"offset_{label}_v" for label in STEP_SETTINGS), "gate_v", "lo
 RECOVERY_S = (0.3e-6, 0.6e-6, 1.0e-6, 2.0e-6)
 RECOVERY_DRIVEN_V = 0.3
 ENTRY_FIGURES = ("cmp_high_v", "cmp_low_v", "first_offset_v", "first_early_v", "first_late_v", "second_offset_v",
-                 "second_early_v", "second_late_v", "detector_threshold_v", "zero_offset_v",
+                 "second_early_v", "second_late_v", "detector_threshold_v", "zero_offset_v", "fall_time_s",
                  *(f"zero_{index}_v" for index in range(len(RECOVERY_S))))
 SEQUENCER = "v.xdut.xseq"
 
 # the entry is timed at two small positive offsets, which ramp the output up from where the
 # entry left it; the entry's own recovery is over within about half a microsecond
 DECISION_STEP_V = 0.5e-3
+
+# the fall from the high level is timed after a step to about -0.3 mV, between these drops
+FALL_TARGET_V = 0.3e-3
+FALL_AT_S = 200e-9
+FALL_UPPER_V = 0.05
+FALL_LOWER_V = 0.45
 RAMP_EARLY_S = 0.3e-6
 RAMP_LATE_S = 0.6e-6
 
@@ -183,6 +189,13 @@ def ramp(entry):
     return rate, delay, level
 
 
+def fall_rate(fall_time, offset):
+    """Output slew per volt of input on the way down, from the timed fall at a negative offset."""
+    if offset >= 0 or fall_time <= 0:
+        raise BenchError("fall: no fall at a negative offset")
+    return (FALL_LOWER_V - FALL_UPPER_V) / (fall_time * -offset)
+
+
 def recovery(entry, rate, delay, level):
     """The output's own recovery after the entry, apart from the part that the offset drives: the
     entry at code 0 less rate x offset x time, where the offset moves that entry by less than
@@ -197,13 +210,26 @@ def recovery(entry, rate, delay, level):
     return [sample - rate * offset * max(0.0, time - delay) for sample, time in zip(samples, RECOVERY_S)]
 
 
-def setting_lines(setting, vdd, cal=False):
-    """alter lines for the sequencer's sources: bias on, a signed code, a half cell up (+1),
-    down (-1) or off (0), and cal with hold."""
+def setting_levels(setting, cal=False):
+    """The sequencer's sources for bias on, a signed code, a half cell up (+1), down (-1) or
+    off (0), and cal with hold, each on or off."""
     code, half = setting
     levels = {"vbias": True, "vcal": cal, "vhold": cal, "vpol": code < 0, "vhalf": half != 0, "vhpol": half < 0}
-    levels.update({f"vmag{bit}": abs(code) >> bit & 1 for bit in range(5)})
-    return "".join(f"alter @{SEQUENCER}.{source}[dc] = {vdd if on else 0}\n" for source, on in levels.items())
+    levels.update({f"vmag{bit}": bool(abs(code) >> bit & 1) for bit in range(5)})
+    return levels
+
+
+def setting_lines(setting, vdd, cal=False):
+    """alter lines that set the sequencer's sources for an operating point."""
+    return "".join(f"alter @{SEQUENCER}.{source}[dc] = {vdd if on else 0}\n"
+                   for source, on in setting_levels(setting, cal).items())
+
+
+def switch_lines(old, new, vdd, at_s):
+    """alter lines that move the code sources from one setting to another during a transient."""
+    before, after = setting_levels(old, cal=True), setting_levels(new, cal=True)
+    return "".join(f"alter @{SEQUENCER}.{source}[pulse] = [ {vdd if before[source] else 0} {vdd if after[source] else 0}"
+                   f" {at_s:.3g} 5n 5n 20u 40u ]\n" for source in before if before[source] != after[source])
 
 
 def step_control(vdd):
@@ -270,6 +296,22 @@ def entry_control(values, vdd):
               f"meas tran flip_at when v(xdut.det)={vdd / 2} fall=1 td=$&kick_over\n",
               "meas tran threshold find v(xdut.xcore.xreg.cmp) at=$&flip_at\n",
               'echo "detector_threshold_v = $&threshold"\n']
+
+    # the output's fall from its high level after a step to a small negative offset, last,
+    # because the code sources keep their pulses
+    high, fall = settings_near(values, DECISION_STEP_V)[0], settings_near(values, -FALL_TARGET_V)[0]
+    lines += [setting_lines(high, vdd, cal=True),
+              f"alter @{SEQUENCER}.vcal[pulse] = [ {vdd} {vdd} 0 5n 5n 10u 20u ]\n",
+              f"alter @{SEQUENCER}.vhold[pulse] = [ {vdd} {vdd} 0 5n 5n 10u 20u ]\n",
+              switch_lines(high, fall, vdd, FALL_AT_S),
+              "tran 2n 3u 0 2n\n",
+              "meas tran fall_start find v(xdut.xcore.xreg.cmp) at=150n\n",
+              f"let fall_upper = fall_start - {FALL_UPPER_V}\n",
+              f"let fall_lower = fall_start - {FALL_LOWER_V}\n",
+              "meas tran fall_upper_at when v(xdut.xcore.xreg.cmp)=$&fall_upper fall=1\n",
+              "meas tran fall_lower_at when v(xdut.xcore.xreg.cmp)=$&fall_lower fall=1\n",
+              "let fall_time = fall_lower_at - fall_upper_at\n",
+              'echo "fall_time_s = $&fall_time"\n']
     return "".join(lines)
 
 
@@ -356,6 +398,7 @@ def model_parameters(folder, header, netlist, vdd):
         values[f"recovery{index}_s"] = RECOVERY_S[index]
     for name in ("cmp_high_v", "cmp_low_v", "detector_threshold_v"):
         values[name] = entry[name]
+    values["fall_rate"] = fall_rate(entry["fall_time_s"], trim_offset(values, *settings_near(values, -FALL_TARGET_V)[0]))
     return values
 
 

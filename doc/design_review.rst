@@ -23,8 +23,10 @@ The figures of those runs are in the README.
      - serious
      - The sequencer holds the code one below the code applied when the registered flip
        arrives, and registers the sign a cycle before counting.
-     - tests/logic: held code equals the first flipping code for flips at codes 0, 1, 15, 16
-       and 31, both signs. Rows residual_offset and cal_time (bench cal).
+     - Bench logic (row logic_bench): the sequencer's RTL against the channel model holds the
+       first flipping code for flips at codes 0, 1, 15, 16 and 31, both signs, and the planted
+       fault flip_late (the flip read one edge late) fails it. Rows residual_offset and
+       cal_time (bench cal), and model_code_difference (bench model).
    * - R2
      - Enabling at vdim = 200 mV moves inn from kh = 0 V onto vdim and turns the input
        devices on, drawing 70 to 200 fF x 0.2 V from the last 50 pF. vdim drops 0.3 to 0.8 mV
@@ -55,7 +57,8 @@ The figures of those runs are in the README.
        to settle within 0.1 mV, far over its CPU budget.
      - serious
      - The channel bench presets both filter nodes. Settling from zero belongs to the model.
-     - Bench channel, with both nodes preset.
+     - Bench channel, with both nodes preset. The settling from zero and after a duty step
+       is a record of the model (make model-records, doc/model_records.rst).
    * - R6
      - With vdd ramping and en already high, an edge-started sequencer never calibrates, and
        code, hold and done power up at random.
@@ -71,7 +74,7 @@ The figures of those runs are in the README.
      - The unit current follows the input pair's gm, and the half cell goes with the held
        direction when code 31 never flips.
      - Bench trim prints the LSB and the range at every corner (rows trim_lsb, trim_range).
-       tests/logic no-flip cases.
+       Bench logic, no-flip cases beyond both ends of the range.
    * - R8
      - At 20 mA, ff, 85 C and cath 5.5 V the source follower bootstraps Cgs, so the gate
        shows about half its capacitance and the crossover is 2 to 2.4 times the plan's.
@@ -98,7 +101,8 @@ The figures of those runs are in the README.
      - moderate
      - Separate calibrated and forced registers. The DAC takes test_code only while
        test_mode and test_force are high.
-     - tests/logic force, release and return of the calibrated code.
+     - Bench logic: force, read, release by test_force and by test_mode, and return of the
+       calibrated code.
    * - S1
      - Calibration at enable with PWM starting together finds the code at vdim near 0 and uses
        it at 200 mV. If the trimmed input mismatch depends on the common mode, part of the

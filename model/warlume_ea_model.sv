@@ -5,7 +5,9 @@
 // In regulation kh settles at vdim + e. In calibration inn joins inp, and the output
 // (cmp) is the output's own recovery from the entry, r(t), sampled in the block runs
 // and joined by straight lines, plus the part x that the offset drives once the
-// entry's dead time is over, on one pole: dx/dt = rate x e - x x rate / gain.
+// entry's dead time is over, on one pole: dx/dt = k e - x k / gain, with k the rate
+// measured upwards after the entry for e above zero and downwards from the high level
+// for e below.
 // The sum stops at the levels that an offset of one step holds the output at on
 // either side, and is not pulled back from beyond them.
 module warlume_ea_model #(
@@ -29,6 +31,7 @@ module warlume_ea_model #(
   real gain;
   real gate_level;
   real rate;
+  real fall_rate;
   real entry_level;
   real entry_delay_ns;
   real entry_ns;
@@ -64,13 +67,14 @@ module warlume_ea_model #(
 
   // output advanced exactly over the interval since the last update, at the offset then applied
   task automatic advance();
-    real start_ns, h, target, next, own;
+    real start_ns, h, target, next, own, slew;
     start_ns = last_ns > entry_ns + entry_delay_ns ? last_ns : entry_ns + entry_delay_ns;
     h = ($realtime - start_ns) * 1e-9;
     last_ns = $realtime;
     if (h > 0.0) begin
       target = gain * offset;
-      driven = target + (driven - target) * $exp(-h * rate / gain);
+      slew = offset < 0.0 ? fall_rate : rate;
+      driven = target + (driven - target) * $exp(-h * slew / gain);
     end
     own = recovered($realtime - entry_ns);
     next = own + driven;
@@ -110,6 +114,7 @@ module warlume_ea_model #(
     gain = value("ea_gain");
     gate_level = value("gate_v");
     rate = value("integration_rate");
+    fall_rate = value("fall_rate");
     entry_level = value("entry_level_v");
     for (int index = 0; index < 5; index++) begin
       recovery_v[index] = index == 0 ? entry_level : value($sformatf("recovery%0d_v", index - 1));
