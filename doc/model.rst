@@ -29,7 +29,8 @@ Blocks
        vdim + e. In calibration the output (cmp) is the recovery r(t) that the entry leaves,
        sampled in the block runs, plus a part x driven by the offset once the entry's dead time
        is over, dx/dt = k e - x k / A, held between the output's levels at one step either side.
-       The detector's threshold decides cmp.
+       k is the rate measured upwards after the entry where e is above zero, and downwards from
+       the high level where it is below. The detector's threshold decides cmp.
    * - warlume_loop_model.sv
      - Sense voltage kh - kl: a first-order approach to vdim + e at the loop's closed-loop
        bandwidth, and a discharge to zero while hold is high.
@@ -69,6 +70,9 @@ the channel's by up to 2.7 mV at the same seed (doc/failures.rst).
      - Channel, an entry at code 0, the output at 0.3, 0.6, 1 and 2 us after it, less k e t.
        The sign decision and the first judged sample fall 1 and 2 us after the entry. Where the
        raw offset moves this entry by more than 0.3 V, the level that the entry leaves is held.
+   * - fall_rate
+     - Channel, in calibration at the high level (an offset of about 0.5 mV), a step of the code
+       to about -0.3 mV, and the output's fall from 0.05 to 0.45 V below its start.
    * - cmp_high_v, cmp_low_v, detector_threshold_v
      - Channel, operating points in calibration at offsets of about one step either way, and the
        output where the detector falls as the output ramps up.

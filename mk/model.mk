@@ -4,7 +4,7 @@ MODEL_VVP := build/model/warlume_model_cal_tb.vvp
 RECORDS_VVP := build/model/warlume_model_records_tb.vvp
 LOGIC_BENCH_VVP := build/model/warlume_logic_tb.vvp
 
-.PHONY: model model-parameters model-records
+.PHONY: model model-parameters model-records model-cases
 
 model: $(MODEL_VVP) $(RECORDS_VVP) $(LOGIC_BENCH_VVP)
 
@@ -40,3 +40,7 @@ model-records: all layout
 	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $(RECORD_RUNS) -j $(RECORD_JOBS)
 	RECORD_JOBS=$(RECORD_JOBS) python3 -B model/records.py $(RECORD_RUNS) build/model/records \
 	  doc/model_records.rst "$(MODEL_RECORDS_COMMAND)"
+
+# test cases of the model's steps, from the runs of make model-records
+model-cases:
+	python3 -B model/cases.py $(RECORD_RUNS) tests/cases/model_runs

@@ -71,6 +71,7 @@ module warlume_logic_tb;
   real half_down;
   real gain;
   real rate;
+  real fall_rate;
   real entry_delay_ns;
   real recovery_v[5];
   real recovery_ns[5];
@@ -87,6 +88,7 @@ module warlume_logic_tb;
     half_down = value("half_down_v");
     gain = value("ea_gain");
     rate = value("integration_rate");
+    fall_rate = value("fall_rate");
     entry_delay_ns = value("entry_delay_s") * 1e9;
     for (int index = 0; index < 5; index++) begin
       recovery_v[index] = index == 0 ? value("entry_level_v") : value($sformatf("recovery%0d_v", index - 1));
@@ -135,7 +137,7 @@ module warlume_logic_tb;
     real start;
     real level;
     start = error_v < 0.0 ? rail_high : rail_low;
-    level = start + gain * error_v * (1.0 - $exp(-since_ns * 1e-9 * rate / gain));
+    level = start + gain * error_v * (1.0 - $exp(-since_ns * 1e-9 * (error_v < 0.0 ? fall_rate : rate) / gain));
     return level;
   endfunction
 
@@ -161,6 +163,17 @@ module warlume_logic_tb;
     below = trim(pol, magnitude - 1, 1'b0, 1'b0);
     at = trim(pol, magnitude, 1'b0, 1'b0);
     return -(below + fraction * (at - below));
+  endfunction
+
+  // raw offset at which the output, leaving its level at the flipping code, crosses the
+  // threshold the given time after that code is applied
+  function automatic real slow_flip_raw(input logic pol, input int magnitude, input real since_ns);
+    real needed;
+    if (pol)
+      needed = -(rail_high - threshold) / (fall_rate * since_ns * 1e-9);
+    else
+      needed = (threshold - rail_low) / (rate * since_ns * 1e-9);
+    return needed - trim(pol, magnitude, 1'b0, 1'b0);
   endfunction
 
   // checks
@@ -500,7 +513,9 @@ module warlume_logic_tb;
     finish(0);
 
     stop_enable();
-    prepare("clock stopped at the flip", flip_raw(1'b1, 16, 0.5), flip_raw(1'b1, 16, 0.5), 0, 1'b1, 16);
+    // the output crosses after the clock stops in the flipping code's cycle
+    prepare("clock stopped at the flip", slow_flip_raw(1'b1, 16, 0.75 * PERIOD_NS),
+            slow_flip_raw(1'b1, 16, 0.75 * PERIOD_NS), 0, 1'b1, 16);
     dut.amplifier.set_raw(decision_raw);
     start();
     wait (rising_edges == first_edge + SIGN_EDGE + 16);
