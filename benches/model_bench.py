@@ -23,6 +23,9 @@ CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"),
 MODEL = ROOT / "build/model/warlume_model_cal_tb.vvp"
 SWEEP_POINTS = 401
 
+# the cal bench's forced code in the model bench: full scale, where every bit's measured step counts
+FORCED_CODE = 31
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 PART_FIGURES = (
@@ -198,13 +201,14 @@ def fall_rate(fall_time, offset):
 
 def recovery(entry, rate, delay, level):
     """The output's own recovery after the entry, apart from the part that the offset drives: the
-    entry at code 0 less rate x offset x time, where the offset moves that entry by less than
-    RECOVERY_DRIVEN_V and keeps it clear of the high level, and else the level that the ramp
-    leaves, held."""
+    entry at code 0 less rate x offset x time. It is taken where that entry stays clear of the
+    high level and, at a negative offset, where the offset moves it by less than
+    RECOVERY_DRIVEN_V, because the low level then cuts it off. Elsewhere the level that the
+    ramp leaves is held."""
     offset = entry["zero_offset_v"]
     samples = [entry[f"zero_{index}_v"] for index in range(len(RECOVERY_S))]
     driven = abs(rate * offset * (RECOVERY_S[-1] - delay))
-    clear = driven < RECOVERY_DRIVEN_V and max(samples) < entry["cmp_high_v"] - 0.05
+    clear = max(samples) < entry["cmp_high_v"] - 0.05 and (offset >= 0 or driven < RECOVERY_DRIVEN_V)
     if not clear:
         return [level] * len(RECOVERY_S)
     return [sample - rate * offset * max(0.0, time - delay) for sample, time in zip(samples, RECOVERY_S)]
@@ -346,9 +350,15 @@ def part_deck(header, netlist):
 """
 
 
-def cal_deck(header, netlist):
-    """benches/cal.sp on the netlists of this corner and seed."""
-    body = (ROOT / "benches/cal.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+def cal_deck(header, netlist, forced=FORCED_CODE):
+    """benches/cal.sp on the netlists of this corner and seed, with its forced code set to a full-scale one."""
+    text = (ROOT / "benches/cal.sp").read_text().replace("$ROOT", str(ROOT))
+    plain = ".param code_force5 = 0 code_force4 = 0 code_force3 = 0 code_force2 = 0 code_force1 = 0 code_force0 = 0"
+    if text.count(plain) != 1:
+        raise BenchError("benches/cal.sp no longer sets its forced code in one line")
+    bits = [int(forced < 0)] + [abs(forced) >> bit & 1 for bit in range(4, -1, -1)]
+    text = text.replace(plain, ".param " + " ".join(f"code_force{5 - index} = {bit}" for index, bit in enumerate(bits)))
+    body = text.splitlines()
     return "\n".join([body[0], f".include {header}", f".include {netlist}", f".include {CELLS}", *body[1:]]) + "\n"
 
 
@@ -416,12 +426,16 @@ def main(mode):
     if mode == "block":
         return 0
 
-    model = figures(run_model(folder, parameter_file, "cal"), ("residual_mv", "code", "cal_time_us"))
+    model = figures(run_model(folder, parameter_file, "cal", f"+forced={FORCED_CODE}"),
+                    ("residual_mv", "code", "cal_time_us", "forced_offset_mv"))
     transistor = figures(spice(folder, "cal", cal_deck(header, netlist)),
                          ("residual_signed_mv", "code", "raw_offset_mv"))
     print(f"model_residual_mv = {model['residual_mv']:.6g}")
     print(f"transistor_residual_mv = {transistor['residual_signed_mv']:.6g}")
-    print(f"transistor_raw_offset_mv = {transistor['raw_offset_mv']:.6g}")
+    # the cal bench reads its forced code's offset under the name raw_offset_mv
+    print(f"model_forced_offset_mv = {model['forced_offset_mv']:.6g}")
+    print(f"transistor_forced_offset_mv = {transistor['raw_offset_mv']:.6g}")
+    print(f"forced_agreement_mv = {abs(model['forced_offset_mv'] - transistor['raw_offset_mv']):.6g}")
     print(f"model_code = {model['code']:.0f}")
     print(f"transistor_code = {transistor['code']:.0f}")
     print(f"code_difference = {abs(model['code'] - transistor['code']):.0f}")

@@ -8,7 +8,8 @@ import pathlib
 import re
 import sys
 
-FIGURE = re.compile(r"^\s*(transistor_code|transistor_residual_mv)\s*=\s*(\S+)\s*$")
+NAMES = ("transistor_code", "transistor_residual_mv", "transistor_forced_offset_mv")
+FIGURE = re.compile(r"^\s*(" + "|".join(NAMES) + r")\s*=\s*(\S+)\s*$")
 
 
 def main(runs, cases):
@@ -27,7 +28,7 @@ def main(runs, cases):
             match = FIGURE.match(line)
             if match:
                 transistor[match.group(1)] = match.group(2)
-        if len(transistor) != 2:
+        if len(transistor) != len(NAMES):
             print(f"cases: {folder.name} has no transistor calibration", file=sys.stderr)
             return 1
         (cases / f"{folder.name}.txt").write_text(

@@ -154,9 +154,9 @@ Filter ripple
 -------------
 
 Peak-to-peak ripple of vdim in the periodic state after calibration, and the error of its mean
-against D x 200 mV (leakage), with the 200 mV reference. The parameters are those of tt without
-mismatch and of the first mismatch sample at ss_cold and ff_hot. Every duty and frequency run
-is in ripple.csv beside the run's data.
+against D x 200 mV (leakage), with the 200 mV reference. The parameters are those of each
+corner's run without mismatch. Every duty and frequency run is in ripple.csv beside the run's
+data.
 
 {table(ripple_rows, ("corner", "pwm (kHz)", "duty", "ripple (uV p-p)", "mean error (uV)"))}
 

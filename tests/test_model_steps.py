@@ -10,17 +10,31 @@ CASES = sorted((ROOT / "tests/cases/model_runs").glob("*.txt"))
 NOMINAL_STEP_V = 0.5e-3
 
 
-def held_code(parameters):
-    done = subprocess.run(["vvp", "-n", str(MODEL), f"+params={parameters}", "+mode=cal"],
+FORCED_CODE = 31
+LIMIT_MV = 0.3
+
+
+def model(parameters):
+    """The model's held code and its offset at the full-scale code forced after calibration."""
+    done = subprocess.run(["vvp", "-n", str(MODEL), f"+params={parameters}", "+mode=cal", f"+forced={FORCED_CODE}"],
                           capture_output=True, text=True)
-    match = re.search(r"^code = (-?\d+)$", done.stdout, re.M)
-    if done.returncode != 0 or not match:
+    code = re.search(r"^code = (-?\d+)$", done.stdout, re.M)
+    forced = re.search(r"^forced_offset_mv = (\S+)$", done.stdout, re.M)
+    if done.returncode != 0 or not code or not forced:
         raise AssertionError(f"the model failed on {parameters}")
-    return int(match.group(1))
+    return int(code.group(1)), float(forced.group(1))
+
+
+def held_code(parameters):
+    return model(parameters)[0]
+
+
+def transistor(text, name):
+    return float(re.search(rf"^{name} (\S+)$", text, re.M).group(1))
 
 
 def transistor_code(text):
-    return int(re.search(r"^transistor_code (-?\d+)$", text, re.M).group(1))
+    return int(transistor(text, "transistor_code"))
 
 
 def nominal_steps(text):
@@ -47,14 +61,23 @@ class MeasuredSteps(unittest.TestCase):
             with self.subTest(case=case.name):
                 self.assertEqual(held_code(case), transistor_code(case.read_text()))
 
-    def test_model_on_nominal_steps_holds_another_code(self):
-        differing = 0
+    def test_model_meets_the_transistors_forced_offset(self):
+        for case in CASES:
+            with self.subTest(case=case.name):
+                forced = model(case)[1]
+                self.assertLess(abs(forced - transistor(case.read_text(), "transistor_forced_offset_mv")), LIMIT_MV)
+
+    def test_model_on_nominal_steps_misses_the_forced_offset(self):
+        # the held codes of these seeds are small, where a nominal step holds the same code, so the
+        # full-scale code forced after calibration is where the measured steps show
         with tempfile.TemporaryDirectory() as folder:
             for case in CASES:
-                copy = pathlib.Path(folder, case.name)
-                copy.write_text(nominal_steps(case.read_text()))
-                differing += held_code(copy) != transistor_code(case.read_text())
-        self.assertGreater(differing, 0)
+                with self.subTest(case=case.name):
+                    copy = pathlib.Path(folder, case.name)
+                    copy.write_text(nominal_steps(case.read_text()))
+                    forced = model(copy)[1]
+                    self.assertGreater(abs(forced - transistor(case.read_text(), "transistor_forced_offset_mv")),
+                                       LIMIT_MV)
 
     def test_nominal_steps_replace_every_step(self):
         text = "step_up3_v 4.2e-03\nstep_down0_v -5.3e-04\nhalf_down_v -2.6e-04\nraw_offset_v 1e-3\n"

@@ -77,6 +77,7 @@ module warlume_model_cal_tb;
     dut.filter.settle(1.0);
 
     if (mode == "cal") begin
+      int forced;
       calibrate(cal_time_us);
       $display("residual_mv = %.6f", offset * 1e3);
       $display("raw_offset_mv = %.6f", dut.amplifier.raw * 1e3);
@@ -84,6 +85,16 @@ module warlume_model_cal_tb;
       $display("cal_time_us = %.3f", cal_time_us);
       $display("sense_mv = %.6f", sense * 1e3);
       $display("vdim_mv = %.6f", vdim * 1e3);
+
+      // a code forced through test mode, as the cal bench forces one after calibration
+      if ($value$plusargs("forced=%d", forced)) begin
+        test_code = {forced < 0, 5'(forced < 0 ? -forced : forced)};
+        test_mode = 1'b1;
+        test_force = 1'b1;
+        #(5.0 * CLOCK_NS);
+        $display("forced_code = %0d", signed_code(code));
+        $display("forced_offset_mv = %.6f", offset * 1e3);
+      end
     end else if (mode == "sweep") begin
       if (!$value$plusargs("points=%d", points) || points < 2)
         $fatal(1, "model: sweep needs +points=N, N at least 2");

@@ -2,7 +2,7 @@
 
 Warlume is one backlight current-sink channel of a phone power-management chip, on SKY130. A PWM duty D becomes an analog reference vdim = D × 200 mV through a gated reference and a two-section RC filter. An error amplifier drives a 5 V NMOS sink until the 10 Ω Kelvin sense resistor carries vdim / 10 Ω, up to 20 mA. The amplifier is never chopped. Its offset is removed at every enable by a 6-bit trim DAC (sign and five magnitude bits) that counts up until a standard-cell detector flips, and the first code that flips is held with a half step against it.
 
-Every analog block is a transistor-level xschem schematic, the sequencer is SystemVerilog co-simulated in ngspice, and the whole channel calibrates and regulates at every corner. The error amplifier with its trim DAC (warlume_ea) is drawn in Magic, extracted, and simulated from its extraction in every bench of the channel. The sequencer's RTL is also checked in the channel's real-number model by the logic bench. The model's agreement row and the datasheet are not built yet.
+Every analog block is a transistor-level xschem schematic, the sequencer is SystemVerilog co-simulated in ngspice, and the whole channel calibrates and regulates at every corner. The error amplifier with its trim DAC (warlume_ea) is drawn in Magic, extracted, and simulated from its extraction in every bench of the channel. The channel's real-number model takes its parameters from block runs at each corner and mismatch sample and agrees with the transistor calibration, the sequencer's RTL is checked against the model, and the sequencer goes through the stock OpenROAD flow. doc/datasheet.rst is the channel's datasheet.
 
 The trim DAC's unit current is the reference (vref − vrefn) over a resistor, so the trim step scales with the reference: 0.50 to 0.57 mV at the product's 200 mV over the corners, crossings and samples run, and half that at 100 mV. Every calibration bench therefore runs at 200 mV.
 
@@ -28,33 +28,10 @@ warlume_core is the filter and warlume_regulator, and warlume is the core with t
 
 Figures of one `signoff run signoff/warlume.toml` (about 10 minutes on eight cores) at the specification's corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capacitors high, cath 0.5 V) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low, cath 5.5 V). In every run warlume_ea is the netlist extracted from its layout (capacitance only), and warlume_d2v, warlume_bias, warlume_sink and warlume_rsense are schematics. Rows with samples use fixed mismatch seeds. The worst value over corners, points and samples is given.
 
-| row (bench) | limit | worst | where |
-|---|---|---|---|
-| residual offset after calibration (cal) | at most 0.75 mV | 0.370 mV | ff_hot, sample 4 of 8 |
-| residual offset, stretch (cal) | at most 0.5 mV | 0.370 mV | ff_hot, sample 4 of 8 |
-| calibration time after enable (cal) | at most 80 us | 48.52 us | ss_cold |
-| sense error against D × reference, 10 to 200 mV (dim) | at most 1 mV | 0.498 mV | ff_hot, 200 mV, sample 4 of 4 |
-| loop phase margin, 1 to 20 mA (loop) | at least 50 deg | 79.2 deg | ff_hot, 20 mA |
-| LED current shift, cath 0.5 to 5 V at 20 mA (line) | at most 1% | 0.00075% | ff_hot |
-| core quiescent current (iq) | at most 160 uA | 48.2 uA | tt |
-| sink gate below the amplifier's output ceiling at 20 mA (headroom) | at least 150 mV | 181.8 mV | ss_cold |
-| bias start-up after enable (startup) | at most 5 us | 0.33 us | ss_cold |
-| whole channel from power-up, typical (channel) | at most 1 mV | 0.357 mV | tt |
-| whole channel from power-up, every corner (channel) | at most 1 mV | 0.371 mV | ss_cold |
-| trim DAC step (trim) | 0.45 to 0.6 mV | 0.514 to 0.556 mV | tt, 8 samples |
-| trim DAC reach (trim) | at least 14 mV | 15.8 mV | tt, sample 1 of 8 |
-| trim DAC step error (trim) | at most 0.2 LSB | 0.165 LSB | tt, sample 6 of 8 |
-| half cell, both signs (trim) | 0.4 to 0.6 LSB | 0.461 to 0.489 LSB | tt, 8 samples |
-| residual at 200 mV, code found at 10 mV (trim) | at most 0.75 mV | 0.240 mV | tt, sample 3 of 4 |
-| residual at the other temperature extreme, code found at the corner's (trim) | at most 0.75 mV | 0.343 mV | tt, sample 3 of 4 |
-| bias currents ib1 and ib2 (startup) | 1.4 to 3.4 uA, 0.6 to 1.7 uA | 1.75 to 2.73 uA, 0.78 to 1.30 uA | all corners |
-| loop phase margin at codes ±31 with the half cell, 1 and 20 mA (loop) | at least 50 deg | 74.5 deg | ff_hot, code 31, 20 mA |
-| headroom at −40 and 85 C (headroom) | at least 150 mV | 181.8 mV | ss_cold, −40 C |
-| headroom at codes ±31 (headroom) | at least 150 mV | 203.5 mV | ss_cold, code −31 |
-| amplifier gain at the 20 mA and the 1 mA gate, −40 and 85 C (headroom) | at least 80 dB | 98.8 dB, 87.0 dB | ff_hot, 85 C |
-| local loops: folding-node boosters, output-cascode booster, DAC reference (inner) | at least 60 deg | 79.7, 72.8, 73.2 deg | ff_hot, 20 mA |
+<!-- results: written by doc/results.py -->
+<!-- end of results -->
 
-The model agreement row has no bench yet and stands in signoff/pending with the model and the datasheet. The logic rows were run alone with `signoff sim signoff/warlume.toml logic`: 0 failures of 200 checks and 0 unknown outputs, in about 4 s. doc/logic.rst gives the cases. The flow rows were run alone with `signoff sim signoff/warlume.toml flow`: no routing, antenna or DRC violation, and a worst slack of 0.188 ns (hold at the fast corner). doc/flow.rst gives the flow and the reset test of the synthesised sequencer.
+The model rows compare the channel's real-number model (doc/model.rst) with the transistor calibration of the same corner and mismatch sample. The logic rows come from the sequencer's RTL against the model and from its synthesised netlist in Icarus (doc/logic.rst), and the flow rows from the stock OpenROAD flow (doc/flow.rst). The datasheet, doc/datasheet.rst, holds the same table.
 
 The drawn amplifier alone, `signoff run signoff/warlume_ea.toml`: zero DRC errors (KLayout deck and Magic's full rules), LVS matched (157 devices, 22 ports), 169.0 × 141.7 µm, 1,705 fF of extracted wiring, and a residual offset after the calibration search of at most 0.275 mV (ff_hot, 8 samples a corner, limit 0.75 mV). Its bench finds the code by operating points, so it sees the DC terms of the residual. The cal bench above sees the dynamic ones as well.
 
