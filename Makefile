@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 CONFIG := signoff/warlume.toml
 
-.PHONY: all netlists channel test bench-test signoff check crossings clean
+.PHONY: all netlists channel test bench-test signoff check results crossings clean
 
 all: netlists rtl model
 
@@ -42,6 +42,11 @@ signoff: all layout
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# the results tables of the datasheet and the README, from the last make signoff
+results:
+	python3 -B doc/results.py "signoff run signoff/warlume.toml and signoff/warlume_ea.toml" doc/results.rst README.md \
+	  signoff/warlume.toml:build/signoff/warlume/spec/table.md signoff/warlume_ea.toml:build/signoff/warlume_ea/spec/table.md
 
 # crossings of the specification's ranges beyond the locked corners, outside CI: every block's benches
 # once at each, two mismatch samples where a row has samples, and the table written to doc/crossings.rst

@@ -86,9 +86,10 @@ the channel's by up to 2.7 mV at the same seed (doc/failures.rst).
 Agreement with the transistors
 ------------------------------
 
-The model bench then runs benches/cal.sp on the same netlist, corner and seed, and prints the
-model's and the transistors' residual offsets after calibration and their held codes, and the
-model's residual over raw offsets swept across the whole trim range (401 points).
+The model bench then runs benches/cal.sp on the same netlist, corner and seed, with its test-mode
+code after calibration set to +31, and prints the model's and the transistors' residual offsets
+after calibration, their held codes and their offsets at the forced code, and the model's
+residual over raw offsets swept across the whole trim range (401 points).
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +101,13 @@ model's residual over raw offsets swept across the whole trim range (401 points)
      - offset_agreement_mv, the difference of the two residual offsets, at most 0.3 mV.
    * - model_code_difference
      - code_difference, the difference of the two held codes, zero. A model that ignored the
-       measured steps or the output's dynamics after the entry holds another code at some of the
-       seeds.
+       output's dynamics after the entry held another code at two of the seeds (doc/failures.rst).
+   * - model_forced_code
+     - forced_agreement_mv, the difference of the two offsets at code +31 forced in test mode, at
+       most 0.3 mV. The seeds' held codes are small (0 to 5), where a step of the nominal 0.5 mV
+       holds the same code as the measured one, so the measured steps show at the full-scale
+       code. With every step at its nominal value the model misses the transistors there by more
+       than 0.3 mV at every recorded seed (tests/test_model_steps.py).
    * - model_sweep_residual, model_sweep_residual_typical
      - sweep_residual_mv, the worst residual over the sweep, at most 0.75 mV.
 

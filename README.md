@@ -55,6 +55,10 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | `make layout-image` | renders doc/warlume_ea_layout.png from the layout |
 | `make flow` | the sequencer from RTL to GDS in the stock OpenROAD flow, timed at the slow and fast corners, into build/flow/ |
 | `make crossings` | the crossing corners, outside CI, written to doc/crossings.rst |
+| `make model-records` | the model bench at every corner and sample, then the model's finer offset sweep, ripple and settling, outside CI, written to doc/model_records.rst |
+| `make model-cases` | copies those runs' parameters and transistor figures into tests/cases/model_runs |
+| `make model-parameters` | the typical parts' parameters of the logic bench, tests/cases/model_parameters_tt.txt |
+| `make results` | the results tables of this README and of the datasheet, from the last `make check` |
 
 `make check` is what CI runs (.ci/run). On a clean clone with eight cores it took 10 minutes of wall time and 77 CPU-minutes; the longest single run was channel at tt (131 s while the other runs shared the cores).
 
@@ -65,13 +69,14 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | xschem/ | the five leaf schematics and their symbols, edited in xschem |
 | spice/ | warlume.spice: the top (warlume_regulator, warlume_core and warlume) |
 | rtl/ | warlume_cal.sv, the calibration sequencer |
+| model/ | the channel's real-number model, one block a file, its testbenches (tb/), and the records' and test cases' writers |
 | flow/ | the sequencer's OpenROAD-flow-scripts configuration, SDC, run script, sign-off timing and figure reader |
 | layout/ | the Magic Tcl script of warlume_ea and the layout picture's generator |
 | benches/ | the ngspice decks and command benches that signoff runs, their rigs, measurement fragments and scripts, the co-simulation wrapper (cosim/), and the crossings' configuration and table writer |
 | signoff/ | the configurations, the limits copies and the pending list |
-| mk/ | make fragments: the sequencer's build and tests, the layout, the flow |
+| mk/ | make fragments: the sequencer's build and tests, the layout, the model, the flow |
 | tests/ | test decks of the measurement fragments (cases/), tests of the scripts, the sequencer's testbench (logic/) and the planted faults (faults/) |
-| doc/ | design review, design failures, crossings, the amplifier's layout, the sequencer's flow and reset test, the logic bench |
+| doc/ | the datasheet and its results table's writer, the model and its records, design review, design failures, crossings, the amplifier's layout, the sequencer's flow and reset test, the logic bench |
 
 ## Benches
 
@@ -82,6 +87,7 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | channel | vdd ramp with en high, rst_n released after the ramp, 50% duty from the settled filter | function_tt, function |
 | loop | op and ac on warlume_regulator, loop broken between amplifier and sink gate (Tian's two injections), at trim codes 0 and ±31 | phase_margin, phase_margin_full_code |
 | inner | command bench: each local loop of warlume_ea opened at the gate it drives (benches/inner_loops.py) | inner_booster_left, inner_booster_right, inner_booster_output, inner_dac_reference |
+| model | command bench: benches/model_bench.py, block runs on the channel's netlist at the corner and seed, the model's calibration, the transistor calibration (benches/cal.sp with code +31 forced afterwards), and the model's sweep of raw offsets | model_agreement, model_code_difference, model_forced_code, model_sweep_residual, model_sweep_residual_typical |
 | logic | command bench: benches/logic_bench.sh, the sequencer's RTL in the channel model at the typical parts' parameters (25 calibrations, en and rst_n dropped, the clock stopped, test mode), then benches/logic_reset.sh | logic_bench, logic_reset |
 | flow | command bench: flow/run_flow.sh, the sequencer through the stock flow, then timed at the slow and fast corners with a 5% derate | flow_violations, flow_slack |
 | line | dc on warlume_regulator, cath from 0.5 to 5 V at 20 mA, current read at cath | current_shift |
@@ -95,4 +101,4 @@ The benches on warlume_regulator set the dimming level behind the filter's outpu
 
 The channel benches start the dimming filter from its own settled state: the operating point is taken with the filter driven at its mean, so leakage into mid and vdim is included, and the run starts at the PWM phase where both nodes stand above their means by the same small amount (benches/settled_start.inc). The clock is a pulse train of a set count. The dim bench stops it in its low phase once done is set; the channel and iq benches keep it running.
 
-Planted faults, each a patch in tests/faults applied to a copy: bias_kick_gate (the start-up pull-down's gate on ng, caught by bias_startup), dac_unit_wrong_bit (a bit-4 DAC unit wired to bit 3 in the layout, caught by LVS) and flip_late (the sequencer holds the code applied when the registered flip arrives, one above the code that flipped, caught by logic_bench with 38 failures).
+Planted faults, each a patch in tests/faults applied to a copy: bias_kick_gate (the start-up pull-down's gate on ng, caught by bias_startup), dac_unit_wrong_bit (a bit-4 DAC unit wired to bit 3 in the layout, caught by LVS), dac_unit_to_msb (a bit-3 DAC unit wired to bit 4 in the schematic and the layout alike, caught by model_sweep_residual_typical) and flip_late (the sequencer holds the code applied when the registered flip arrives, one above the code that flipped, caught by logic_bench with 38 failures).
