@@ -12,6 +12,7 @@ all: netlists rtl
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/plots.mk
 
 netlists: $(NETLISTS)
 

@@ -47,4 +47,25 @@ echo "overshoot_pct = $&overshoot_pct"
 let t_read = 71u
 .endc
 .include $ROOT/benches/readout.ctl
+.control
+* data file for the documents: the saved vectors on a 0.2 us grid, after every measure is taken
+set tran_plot = $curplot
+set curplot = new
+compose time start=0 stop=92u step=0.2u
+setscale time
+let kh = interpolate({$tran_plot}.v(xdut.xcore.kh))
+let vdim = interpolate({$tran_plot}.v(xdut.xcore.vdim))
+let led_ma = -1000 * interpolate({$tran_plot}.i(vled))
+let hold = interpolate({$tran_plot}.v(xdut.xcore.xreg.hold))
+let done = interpolate({$tran_plot}.v(done))
+let code5 = interpolate({$tran_plot}.v(code5))
+let code4 = interpolate({$tran_plot}.v(code4))
+let code3 = interpolate({$tran_plot}.v(code3))
+let code2 = interpolate({$tran_plot}.v(code2))
+let code1 = interpolate({$tran_plot}.v(code1))
+let code0 = interpolate({$tran_plot}.v(code0))
+set wr_vecnames
+set wr_singlescale
+wrdata cal_wave.txt kh vdim led_ma hold done code5 code4 code3 code2 code1 code0
+.endc
 .end

@@ -61,4 +61,11 @@ let v_second = v(gate)
 let i_second = i(vprobe)
 .endc
 .include $ROOT/benches/tian.ctl
+.control
+* data file for the documents: loop gain in dB and phase in degrees against frequency
+let gain_db = 20 * log10(gain_magnitude)
+set wr_vecnames
+set wr_singlescale
+wrdata loop_gain.txt gain_db gain_phase
+.endc
 .end

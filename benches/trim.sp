@@ -197,5 +197,14 @@ echo "cm_change_mv = $&cm_change_mv"
 echo "temp_drift_mv = $&temp_drift_mv"
 echo "temp_change_mv = $&temp_change_mv"
 echo "temp_other_c = $&temp_other"
+
+* data files for the documents: residual in mV against code, and the half cell at code 0
+let trim_code = vector(63) - 31
+setscale trim_code
+set wr_vecnames
+set wr_singlescale
+wrdata trim_residual.txt residual
+echo "half_up_mv half_down_mv raw_offset_mv" > trim_half.txt
+echo "$half_up $half_down $&raw_offset_mv" >> trim_half.txt
 .endc
 .end

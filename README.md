@@ -60,6 +60,8 @@ The drawn amplifier alone, `signoff run signoff/warlume_ea.toml`: zero DRC error
 
 The cal bench also prints the LED current's overshoot at the release that ends calibration, with the reference at 200 mV and pwm high: 20.2 to 26.7% over 20 mA (a peak of about 24 to 25 mA), over the three corners and 8 samples. It has no row.
 
+The noise bench estimates the amplifier's input-referred noise from a noise analysis, because devices make no noise in a transient run. `signoff sim signoff/warlume.toml noise --corner tt,ss_cold,ff_hot` (warlume_ea extracted, the other blocks schematics, no mismatch) gives 29.3 to 30.7 µV rms from 1 Hz to 1 MHz, and at most 23.6 µV rms (tt) in one 1 µs decision, which is 0.047 of the 0.5 mV LSB. It has no row. doc/noise.rst gives its figures and their effect on the calibration.
+
 The crossings of the specification's ranges beyond these corners (ss at 1.62 V and 85 C, ff at 1.62 V and −40 C, and the passives against the transistors) are run by `make crossings`, outside CI. Their table is doc/crossings.rst, and every row shown there is met.
 
 The headroom is the sink gate's distance at 20 mA from the output ceiling, the highest output at which the amplifier's open-loop DC gain still reaches 80 dB.
@@ -77,6 +79,7 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | `make layout` | draws warlume_ea with layout/warlume_ea.tcl into build/layout/ |
 | `make layout-image` | renders doc/warlume_ea_layout.png from the layout |
 | `make crossings` | the crossing corners, outside CI, written to doc/crossings.rst |
+| `make plots` | the datasheet figures, outside CI: signoff sim into build/plots/, PNGs and doc/plots.rst into doc/ (`PLOTS_JOBS=2` runs at once) |
 
 `make check` is what CI runs (.ci/run). On a clean clone with eight cores it took 10 minutes of wall time and 77 CPU-minutes; the longest single run was channel at tt (131 s while the other runs shared the cores).
 
@@ -90,9 +93,9 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | layout/ | the Magic Tcl script of warlume_ea and the layout picture's generator |
 | benches/ | the ngspice decks and command benches that signoff runs, their rigs, measurement fragments and scripts, the co-simulation wrapper (cosim/), and the crossings' configuration and table writer |
 | signoff/ | the configurations, the limits copies and the pending list |
-| mk/ | make fragments: the sequencer's build and tests, the layout |
+| mk/ | make fragments: the sequencer's build and tests, the layout, the datasheet figures |
 | tests/ | test decks of the measurement fragments (cases/), tests of the scripts, the sequencer's testbench (logic/) and the planted faults (faults/) |
-| doc/ | design review, design failures, crossings, the amplifier's layout |
+| doc/ | design review, design failures, crossings, the amplifier's layout, the amplifier's noise, the datasheet figures and their generator (doc/plots/) |
 
 ## Benches
 
@@ -107,8 +110,11 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | iq | steady regulation at 10 mA with the clock running | quiescent_current |
 | headroom | dc on warlume_regulator at 20 mA and 1 mA, then the amplifier's gain from the gate to the rail | gate_headroom and its temperature and full-code rows, gain_high_gate, gain_low_gate |
 | startup | bias with the amplifier as load: en step, and a 100 us vdd ramp with en high, timed against fixed currents | bias_startup, bias_ib1, bias_ib2 |
+| noise | amplifier with bias, sink and sense resistor as in trim, loop closed at 200 mV and code 0: op and one noise analysis, referred to the dimming input | none (doc/noise.rst) |
 | trim | amplifier with bias, sink and sense resistor at codes −31 to 31, the half cell, an emulated calibration at 10 mV held at 200 mV and at the other temperature extreme | trim_lsb, trim_range, trim_dnl, trim_half_up, trim_half_down, held_code_dimming, held_code_temperature |
 | offset (warlume_ea.toml) | the drawn amplifier with bias, sink and sense resistor schematics, the sequencer's search by operating points at 100 mV | residual_offset |
+
+The trim, loop and cal benches also write data files into their run folders for the datasheet figures: trim_residual.txt (residual in mV against code) and trim_half.txt, loop_gain.txt (loop gain in dB and phase in degrees against frequency), and cal_wave.txt (the saved waveforms on a 0.2 us grid). They change no printed figure.
 
 The benches on warlume_regulator set the dimming level behind the filter's output section: they measure the sense resistance at full scale and correct the level by the current error times it, so each runs at its named current whatever offset the trim code adds.
 
