@@ -79,7 +79,7 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | `make layout` | draws warlume_ea with layout/warlume_ea.tcl into build/layout/ |
 | `make layout-image` | renders doc/warlume_ea_layout.png from the layout |
 | `make crossings` | the crossing corners, outside CI, written to doc/crossings.rst |
-| `make plots` | the datasheet figures, outside CI: signoff sim into build/plots/, PNGs and doc/plots.rst into doc/ (`PLOTS_JOBS=2` runs at once) |
+| `make plots` | the datasheet figures, outside CI: signoff sim into build/plots/, PNGs and doc/plots.rst into doc/ (`PLOTS_JOBS=2` runs at once; 21 minutes) |
 
 `make check` is what CI runs (.ci/run). On a clean clone with eight cores it took 10 minutes of wall time and 77 CPU-minutes; the longest single run was channel at tt (131 s while the other runs shared the cores).
 
