@@ -14,6 +14,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/plots.mk
 
 netlists: $(NETLISTS)
 
