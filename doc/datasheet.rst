@@ -183,8 +183,16 @@ Dimming filter
 --------------
 
 The filter's ripple and the settling of the sense voltage come from the channel's model
-(doc/model.rst), whose parameters are taken from block runs at each corner. The records are in
-doc/model_records.rst.
+(doc/model.rst), whose parameters are taken from block runs at each corner, so these figures are
+the model's. At 20 kHz and 50 % duty vdim ripples by 36 to 106 uV peak to peak over the corners
+(the filter's resistors and capacitors are lowest at ff_hot), and by 6 to 17 uV at 50 kHz. The
+sense voltage reaches 1 mV of its final value 4.8 to 9.4 ms after enable with the filter at zero,
+and 5.4 to 9.3 ms after a duty step from 5 to 100 %, and 0.1 mV after 7.8 to 13.4 ms. The tables
+are in doc/model_records.rst, made by ``make model-records``.
+
+.. image:: model_ripple.png
+
+.. image:: model_settling.png
 
 Curves
 ------

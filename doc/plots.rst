@@ -67,3 +67,29 @@ Run: ``signoff sim signoff/warlume.toml cal --corner tt,ss_cold,ff_hot --samples
 Netlists: warlume_ea extracted from layout and warlume_d2v, warlume_bias, warlume_sink, warlume_rsense from schematics.
 
 Worst value shown: sample 3 of 8 at tt: code +5, residual +0.189 mV, done after 48.51 us.
+
+Filter ripple from the model
+----------------------------
+
+.. image:: model_ripple.png
+
+Peak-to-peak ripple of vdim in the periodic state against duty at 20, 50 and 100 kHz, at the three corners, from the channel's model.
+
+Run: ``make model-records``
+
+Netlists: the channel's real-number model, with its parameters from the model bench's block runs (warlume_ea extracted from layout, the other blocks from schematics).
+
+Worst value shown: largest ripple 106.2 uV p-p at ff_hot, 20 kHz, duty 50 %.
+
+Settling of the sense voltage from the model
+--------------------------------------------
+
+.. image:: model_settling.png
+
+The sense voltage from enable with the filter at zero (50 and 100 % duty), and after a duty step from 5 to 100 %, at the three corners, from the channel's model.
+
+Run: ``make model-records``
+
+Netlists: the channel's real-number model, with its parameters from the model bench's block runs (warlume_ea extracted from layout, the other blocks from schematics).
+
+Worst value shown: slowest to within 1 mV: 9.4 ms at ss_cold, power-up, 100 % (sampled every 10 us).

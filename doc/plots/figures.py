@@ -24,6 +24,9 @@ TRIM_SAMPLES = 8
 LOOP_CORNERS = ("tt", "ff_hot")
 LOOP_CURRENTS_MA = (1, 20)
 
+# the records' testbench (model/tb/warlume_model_records_tb.sv) steps the duty 2 ms after enable
+STEP_AT_MS = 2.0
+
 
 def _save(fig, png):
     # a 64-colour palette keeps a line plot at tens of kB, against about 100 kB as RGBA
@@ -199,3 +202,77 @@ def calibration_waveform(spec, png):
     return (f"sample {sample} of {CAL_SAMPLES} at tt: code {figure(figures, 'code', folder):+.0f}, residual "
             f"{figure(figures, 'residual_signed_mv', folder):+.3f} mV, done after "
             f"{figure(figures, 'cal_time_us', folder):.2f} us")
+
+
+def _csv(path, columns):
+    """Rows of a records csv as dictionaries of floats, the text columns kept as they are."""
+    if not path.is_file():
+        raise BenchDataError(f"{path} is missing (make model-records)")
+    lines = path.read_text().splitlines()
+    header = lines[0].split(",") if lines else []
+    if any(column not in header for column in columns):
+        raise BenchDataError(f"{path}: columns {header}, expected {columns}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        cells = line.split(",")
+        if len(cells) != len(header):
+            raise BenchDataError(f"{path}:{number}: {line!r}")
+        row = {}
+        for name, cell in zip(header, cells):
+            try:
+                row[name] = float(cell)
+            except ValueError:
+                row[name] = cell
+        rows.append(row)
+    if not rows:
+        raise BenchDataError(f"{path}: no rows")
+    return rows
+
+
+def model_ripple(records, png):
+    rows = _csv(records / "ripple.csv", ("corner", "frequency_hz", "duty", "vdim_ripple_uv"))
+    fig, axes = plt.subplots(figsize=SIZE)
+    styles = {20e3: "-", 50e3: "--", 100e3: ":"}
+    worst = max(rows, key=lambda row: row["vdim_ripple_uv"])
+    for corner in CORNERS:
+        for frequency, style in styles.items():
+            points = sorted((row["duty"], row["vdim_ripple_uv"]) for row in rows
+                            if row["corner"] == corner and row["frequency_hz"] == frequency)
+            if not points:
+                raise BenchDataError(f"ripple.csv: no {corner} run at {frequency:.0f} Hz")
+            axes.plot([duty * 100 for duty, _ in points], [ripple for _, ripple in points], style,
+                      color=COLOURS[corner], label=f"{corner}, {frequency / 1e3:.0f} kHz")
+    axes.set_yscale("log")
+    axes.set_xlabel("duty (%)")
+    axes.set_ylabel("vdim ripple (uV peak to peak)")
+    axes.set_title("Filter ripple against duty, model")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8, ncol=3)
+    _save(fig, png)
+    return (f"largest ripple {worst['vdim_ripple_uv']:.1f} uV p-p at {worst['corner']}, "
+            f"{worst['frequency_hz'] / 1e3:.0f} kHz, duty {worst['duty'] * 100:.0f} %")
+
+
+def model_settling(records, png):
+    fig, axes = plt.subplots(figsize=SIZE)
+    styles = {("power", "0.5"): "-", ("power", "1"): "--", ("step", "1"): ":"}
+    labels = {("power", "0.5"): "power-up, 50 %", ("power", "1"): "power-up, 100 %", ("step", "1"): "5 to 100 %"}
+    final_ms = {}
+    for corner in CORNERS:
+        for (mode, duty), style in styles.items():
+            rows = _csv(records / f"settling_{mode}_{corner}_{duty}.csv", ("time_ms", "sense_v"))
+            axes.plot([row["time_ms"] for row in rows], [row["sense_v"] * 1e3 for row in rows], style,
+                      color=COLOURS[corner], label=f"{corner}, {labels[(mode, duty)]}")
+            final = rows[-1]["sense_v"]
+            outside = [row["time_ms"] for row in rows if abs(row["sense_v"] - final) > 1e-3]
+            start = STEP_AT_MS if mode == "step" else 0.0
+            final_ms[(corner, mode, duty)] = (outside[-1] if outside else start) - start
+    axes.set_xlabel("time (ms)")
+    axes.set_ylabel("sense voltage kh - kl (mV)")
+    axes.set_title("Settling of the sense voltage, model")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, ncol=3)
+    _save(fig, png)
+    (corner, mode, duty), slowest = max(final_ms.items(), key=lambda item: item[1])
+    return (f"slowest to within 1 mV: {slowest:.1f} ms at {corner}, {labels[(mode, duty)]} "
+            f"(sampled every 10 us)")

@@ -15,6 +15,12 @@ import figures
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CONFIG = "signoff/warlume.toml"
 
+# the model's records are made by make model-records into build/model/records
+RECORDS = "records"
+RECORDS_FOLDER = ROOT / "build" / "model" / "records"
+RECORDS_NETLIST = ("the channel's real-number model, with its parameters from the model bench's block runs "
+                   "(warlume_ea extracted from layout, the other blocks from schematics)")
+
 # signoff sim arguments of each run, bench first
 RUNS = {
     "dim": ["dim", "--corner", "tt,ss_cold,ff_hot", "--at", "vdim_mv=10,50,100,150,200", "--samples", "0"],
@@ -50,10 +56,18 @@ FIGURES = [
     Figure("calibration_waveform.png", "Calibration waveform", "cal", figures.calibration_waveform,
            "The cal bench at tt for the sample whose search counts furthest: kh and vdim, the LED current, "
            "the code at the pins, hold and done. Code 0 is forced from 72 us."),
+    Figure("model_ripple.png", "Filter ripple from the model", RECORDS, figures.model_ripple,
+           "Peak-to-peak ripple of vdim in the periodic state against duty at 20, 50 and 100 kHz, at the "
+           "three corners, from the channel's model."),
+    Figure("model_settling.png", "Settling of the sense voltage from the model", RECORDS, figures.model_settling,
+           "The sense voltage from enable with the filter at zero (50 and 100 % duty), and after a duty step "
+           "from 5 to 100 %, at the three corners, from the channel's model."),
 ]
 
 
 def command(run, jobs):
+    if run == RECORDS:
+        return ["make", "model-records"]
     return ["signoff", "sim", CONFIG, *RUNS[run], "--out", f"build/plots/{run}", "-j", str(jobs)]
 
 
@@ -114,14 +128,18 @@ def main(argv):
     if arguments.only and len(chosen) != len(arguments.only):
         raise SystemExit(f"unknown figure among {arguments.only}")
     if not arguments.skip_runs:
-        for run in dict.fromkeys(entry.run for entry in chosen):
+        for run in dict.fromkeys(entry.run for entry in chosen if entry.run != RECORDS):
             simulate(run, arguments.jobs)
 
     entries = []
     for entry in chosen:
-        spec = ROOT / "build" / "plots" / entry.run / "spec"
-        worst = entry.draw(spec, ROOT / "doc" / entry.png)
-        netlist = netlist_of(spec, RUNS[entry.run][0])
+        if entry.run == RECORDS:
+            worst = entry.draw(RECORDS_FOLDER, ROOT / "doc" / entry.png)
+            netlist = RECORDS_NETLIST
+        else:
+            spec = ROOT / "build" / "plots" / entry.run / "spec"
+            worst = entry.draw(spec, ROOT / "doc" / entry.png)
+            netlist = netlist_of(spec, RUNS[entry.run][0])
         size = (ROOT / "doc" / entry.png).stat().st_size
         print(f"doc/{entry.png}: {size // 1024} kB, {worst}")
         entries.append((entry, worst, netlist))
