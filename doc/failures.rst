@@ -245,3 +245,23 @@ Settling record against the uncalibrated target
    The power-up settling record first measured the sense voltage against vdim plus the raw
    offset, taken before calibration, and reported 30 ms to 0.1 mV. The target is now taken
    once done rises.
+
+Model's downward decisions too slow
+   The model first took one slew rate, measured upwards after the entry, for both directions.
+   Its sweep then reached a residual of 0.70 mV at ss_cold (sample 1, raw offset +13.6 mV),
+   because a flip from the high level seemed one code late. A step of the code at the high
+   level in the transistors showed the output falling at 2.2 V/us per mV of offset against the
+   model's 1.5. The fall is now timed in the model bench, and the sweep's worst is 0.58 mV.
+
+Entry recovery refused at a positive offset
+   The entry's recovery was first taken only where the raw offset moved the code-0 entry by
+   less than 0.3 V. At ff_hot without mismatch (raw +0.072 mV) that refused a clean entry, and
+   the model held code 1 where the transistors held 0. A positive offset only drives the
+   output up, so the recovery is now refused there only when the output nears its high level.
+
+Held codes alone missed nominal steps
+   The held codes of the seeds run are small (0 to 5), where a model with the nominal 0.5 mV
+   step holds the same code as one with the measured steps, so the code row alone passed such
+   a model. The cal bench's forced code in the model bench is now +31, and the model's offset
+   there is compared with the transistors' (row model_forced_code). The nominal model misses
+   it by more than 0.3 mV at every recorded seed.

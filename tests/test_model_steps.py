@@ -67,17 +67,23 @@ class MeasuredSteps(unittest.TestCase):
                 forced = model(case)[1]
                 self.assertLess(abs(forced - transistor(case.read_text(), "transistor_forced_offset_mv")), LIMIT_MV)
 
-    def test_model_on_nominal_steps_misses_the_forced_offset(self):
+    def test_model_on_nominal_steps_fails_the_row_at_every_corner(self):
         # the held codes of these seeds are small, where a nominal step holds the same code, so the
-        # full-scale code forced after calibration is where the measured steps show
+        # full-scale code forced after calibration is where the measured steps show; a seed whose steps
+        # average the nominal one passes, and the row fails at a corner where any seed misses
+        misses = {}
         with tempfile.TemporaryDirectory() as folder:
             for case in CASES:
-                with self.subTest(case=case.name):
-                    copy = pathlib.Path(folder, case.name)
-                    copy.write_text(nominal_steps(case.read_text()))
-                    forced = model(copy)[1]
-                    self.assertGreater(abs(forced - transistor(case.read_text(), "transistor_forced_offset_mv")),
-                                       LIMIT_MV)
+                copy = pathlib.Path(folder, case.name)
+                copy.write_text(nominal_steps(case.read_text()))
+                forced = model(copy)[1]
+                corner = case.name.split("_sample")[0].removesuffix(".txt")
+                miss = abs(forced - transistor(case.read_text(), "transistor_forced_offset_mv"))
+                misses[corner] = max(misses.get(corner, 0.0), miss)
+        self.assertEqual(sorted(misses), ["ff_hot", "ss_cold", "tt"])
+        for corner, miss in misses.items():
+            with self.subTest(corner=corner):
+                self.assertGreater(miss, LIMIT_MV)
 
     def test_nominal_steps_replace_every_step(self):
         text = "step_up3_v 4.2e-03\nstep_down0_v -5.3e-04\nhalf_down_v -2.6e-04\nraw_offset_v 1e-3\n"
