@@ -39,8 +39,8 @@ Results
 
 From ``signoff sim signoff/warlume.toml noise --corner tt,ss_cold,ff_hot``, without mismatch,
 with warlume_ea extracted from its layout (capacitance only) and the other blocks from their
-schematics. The bench has no row in the specification and is run at every corner by
-``signoff run``.
+schematics. The bench has no row in the specification, so ``signoff run`` leaves it out and
+notes it as used by no row. It is run with ``signoff sim`` as above.
 
 =======  ===============  ==============  ================  ==================  ========
 corner   1 Hz to 1 MHz    at 1 kHz        at 100 kHz        one 1 µs decision   current
