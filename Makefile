@@ -45,9 +45,11 @@ signoff: all layout
 check: test signoff
 
 # the results tables of the datasheet and the README, from the last make signoff
+RESULTS_TABLES := signoff/warlume.toml:build/signoff/warlume/spec/table.md \
+  signoff/warlume_ea.toml:build/signoff/warlume_ea/spec/table.md
 results:
-	python3 -B doc/results.py "signoff run signoff/warlume.toml and signoff/warlume_ea.toml" doc/results.rst README.md \
-	  signoff/warlume.toml:build/signoff/warlume/spec/table.md signoff/warlume_ea.toml:build/signoff/warlume_ea/spec/table.md
+	python3 -B doc/results.py "make signoff (signoff run signoff/warlume.toml and signoff/warlume_ea.toml)" \
+	  doc/results.rst README.md $(RESULTS_TABLES)
 
 # crossings of the specification's ranges beyond the locked corners, outside CI: every block's benches
 # once at each, two mismatch samples where a row has samples, and the table written to doc/crossings.rst

@@ -39,8 +39,9 @@ Results
 
 From ``signoff sim signoff/warlume.toml noise --corner tt,ss_cold,ff_hot``, without mismatch,
 with warlume_ea extracted from its layout (capacitance only) and the other blocks from their
-schematics. The bench has no row in the specification, so ``signoff run`` leaves it out and
-notes it as used by no row. It is run with ``signoff sim`` as above.
+schematics. The specification has no row on noise. The project's own row decision_noise holds the
+decision's noise at 50 uV, a tenth of a step, at every corner, so ``signoff run`` runs the bench
+as well and gives the same figures.
 
 =======  ===============  ==============  ================  ==================  ========
 corner   1 Hz to 1 MHz    at 1 kHz        at 100 kHz        one 1 µs decision   current

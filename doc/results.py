@@ -14,14 +14,21 @@ START = "<!-- results: written by doc/results.py -->"
 END = "<!-- end of results -->"
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
-# the netlist or model behind each bench's figures
+# the netlist or model behind each figure, else behind each bench's figures
 SOURCES = {
-    "model": "model; extracted amplifier in the transistor calibration",
-    "logic": "RTL in the model; synthesised netlist",
+    "model.sweep_residual_mv": "model, parameters from block runs of the extracted amplifier",
+    "model": "model against the transistor calibration (extracted amplifier)",
+    "logic.failures": "sequencer RTL in the model",
+    "logic.unknown_outputs": "synthesised sequencer netlist",
     "flow": "routed layout of the stock flow",
     "offset": "extracted amplifier",
+    "noise": "extracted amplifier, other blocks schematic; an estimate from .noise",
 }
 DEFAULT_SOURCE = "extracted amplifier, other blocks schematic"
+
+
+def source(figure):
+    return SOURCES.get(figure, SOURCES.get(figure.split(".")[0], DEFAULT_SOURCE))
 
 
 class ResultError(Exception):
@@ -43,7 +50,7 @@ def configuration_rows(path):
             about = spec.get("about", spec["name"])
             if about in found:
                 raise ResultError(f"two rows read {about!r}")
-            found[about] = (spec["name"], spec["figure"].split(".")[0], spec.get("stretch", False),
+            found[about] = (spec["name"], spec["figure"], spec.get("stretch", False),
                             "min" in spec and "max" in spec)
     return found
 
@@ -74,12 +81,12 @@ def entries(pairs):
         for row in table_rows(path.read_text(), table):
             if row["Row"] not in known:
                 raise ResultError(f"{table}: row {row['Row']!r} is not in {configuration}")
-            name, bench, stretch, window = known[row["Row"]]
+            name, figure, stretch, window = known[row["Row"]]
             unit = f" {row['Unit']}" if row["Unit"] else ""
             worst = f"{row['Least']} to {row['Greatest']}" if window else row["Worst"]
-            result.append({"name": name + (" (stretch)" if stretch else ""), "about": row["Row"],
+            result.append({"name": name, "about": row["Row"],
                            "limit": row["Limit"] + unit, "worst": worst + unit, "where": row["Where"],
-                           "source": SOURCES.get(bench, DEFAULT_SOURCE), "status": row["Status"]})
+                           "source": source(figure), "status": row["Status"]})
     if not result:
         raise ResultError("no rows")
     return result

@@ -47,6 +47,11 @@ class Entries(unittest.TestCase):
         self.assertEqual(rows[0]["source"], results.DEFAULT_SOURCE)
         self.assertEqual(rows[1]["source"], results.SOURCES["model"])
 
+    def test_source_by_figure_then_bench(self):
+        self.assertEqual(results.source("logic.failures"), results.SOURCES["logic.failures"])
+        self.assertEqual(results.source("model.code_difference"), results.SOURCES["model"])
+        self.assertEqual(results.source("cal.residual_offset_mv"), results.DEFAULT_SOURCE)
+
     def test_unknown_row_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             config = pathlib.Path(folder, "c.toml")

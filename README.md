@@ -29,6 +29,50 @@ warlume_core is the filter and warlume_regulator, and warlume is the core with t
 Figures of one `signoff run signoff/warlume.toml` (about 10 minutes on eight cores) at the specification's corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capacitors high, cath 0.5 V) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low, cath 5.5 V). In every run warlume_ea is the netlist extracted from its layout (capacitance only), and warlume_d2v, warlume_bias, warlume_sink and warlume_rsense are schematics. Rows with samples use fixed mismatch seeds. The worst value over corners, points and samples is given.
 
 <!-- results: written by doc/results.py -->
+Figures of `make signoff (signoff run signoff/warlume.toml and signoff/warlume_ea.toml), and signoff sim signoff/warlume.toml noise --corner tt,ss_cold,ff_hot for decision_noise`, the worst over corners, points and mismatch samples.
+
+| row | limit | worst | where | netlist or model |
+|---|---|---|---|---|
+| residual_offset: residual offset after calibration | at most 0.75 mV | 0.3699 mV | ff_hot sample 4 | extracted amplifier, other blocks schematic |
+| residual_offset_stretch: residual offset after calibration (stretch) | at most 0.5 mV | 0.3699 mV | ff_hot sample 4 | extracted amplifier, other blocks schematic |
+| cal_time: calibration done after enable, 1 MHz clock | at most 80 us | 48.519 us | ss_cold sample 5 | extracted amplifier, other blocks schematic |
+| sense_error: sense-node error against duty times reference, 20 kHz PWM | at most 1 mV | 0.4977 mV | ff_hot vdim_mv=200 sample 4 | extracted amplifier, other blocks schematic |
+| phase_margin: loop phase margin with the sink gate load | at least 50 deg | 79.198 deg | ff_hot iled_ma=20 | extracted amplifier, other blocks schematic |
+| current_shift: LED current shift at 20 mA, drain 0.5 V to 5 V | at most 1 % | 0.00074969 % | ff_hot | extracted amplifier, other blocks schematic |
+| quiescent_current: core quiescent current, LED current excluded | at most 160 uA | 48.185 uA | tt | extracted amplifier, other blocks schematic |
+| gate_headroom: sink gate below the amplifier output ceiling at 20 mA | at least 150 mV | 181.8 mV | ss_cold | extracted amplifier, other blocks schematic |
+| bias_startup: beta-multiplier bias start-up after enable | at most 5 us | 0.33009 us | ss_cold | extracted amplifier, other blocks schematic |
+| function_tt: whole channel from power-up at typical, 50% duty | at most 1 mV | 0.35686 mV | tt | extracted amplifier, other blocks schematic |
+| function: whole channel from power-up at every corner, 50% duty | at most 1 mV | 0.37065 mV | ss_cold | extracted amplifier, other blocks schematic |
+| model_agreement: model against transistors, residual offset | at most 0.3 mV | 0.002002 mV | ss_cold sample 3 | model against the transistor calibration (extracted amplifier) |
+| logic_bench: self-checking logic bench failures | at most 0 | 0 | tt | sequencer RTL in the model |
+| logic_reset: unknown outputs after reset in Icarus | at most 0 | 0 | tt | synthesised sequencer netlist |
+| flow_violations: routing and antenna violations of the logic in the stock flow | at most 0 | 0 | tt | routed layout of the stock flow |
+| flow_slack: worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1883 ns | tt | routed layout of the stock flow |
+| trim_lsb: trim dac step, input-referred | at least 0.45, at most 0.6 mV | 0.51367 to 0.55629 mV | tt sample 7 | extracted amplifier, other blocks schematic |
+| trim_range: trim dac reach, the smaller of the two signs | at least 14 mV | 15.822 mV | tt sample 1 | extracted amplifier, other blocks schematic |
+| trim_dnl: trim dac step error at the worst code | at most 0.2 LSB | 0.16471 LSB | tt sample 6 | extracted amplifier, other blocks schematic |
+| trim_half_up: half cell against a positive offset, in steps of the dac | at least 0.4, at most 0.6 LSB | 0.46111 to 0.48676 LSB | tt sample 6 | extracted amplifier, other blocks schematic |
+| trim_half_down: half cell against a negative offset, in steps of the dac | at least 0.4, at most 0.6 LSB | 0.47799 to 0.48912 LSB | tt sample 3 | extracted amplifier, other blocks schematic |
+| held_code_dimming: residual offset at vdim 200 mV with the code and half bit found at vdim 10 mV | at most 0.75 mV | 0.2398 mV | tt sample 3 | extracted amplifier, other blocks schematic |
+| held_code_temperature: residual offset at the other end of the temperature range with the code and half bit found at the corner's | at most 0.75 mV | 0.34256 mV | tt sample 3 | extracted amplifier, other blocks schematic |
+| bias_ib1: bias current ib1 into the amplifier's p mirrors | at least 1.4, at most 3.4 uA | 1.7516 to 2.729 uA | ss_cold | extracted amplifier, other blocks schematic |
+| bias_ib2: bias current ib2 into the amplifier's p cascode bias | at least 0.6, at most 1.7 uA | 0.77892 to 1.3012 uA | ss_cold | extracted amplifier, other blocks schematic |
+| phase_margin_full_code: loop phase margin at the full-scale trim codes, half cell set with the code | at least 50 deg | 74.466 deg | ff_hot code=31 iled_ma=20 | extracted amplifier, other blocks schematic |
+| gate_headroom_temperature: sink gate below the output ceiling at 20 mA, at both ends of the temperature range | at least 150 mV | 181.8 mV | ss_cold temp=-40 | extracted amplifier, other blocks schematic |
+| gate_headroom_full_code: sink gate below the output ceiling at 20 mA, at the full-scale trim codes | at least 150 mV | 203.51 mV | ss_cold code=-31 | extracted amplifier, other blocks schematic |
+| gain_high_gate: amplifier dc gain at the sink gate for 20 mA | at least 80 dB | 98.793 dB | ff_hot temp=85 | extracted amplifier, other blocks schematic |
+| gain_low_gate: amplifier dc gain at the sink gate for 1 mA | at least 80 dB | 87.045 dB | ff_hot temp=85 | extracted amplifier, other blocks schematic |
+| inner_booster_left: phase margin of the left folding-node booster loop | at least 60 deg | 80.22 deg | ff_hot iled_ma=20 | extracted amplifier, other blocks schematic |
+| inner_booster_right: phase margin of the right folding-node booster loop | at least 60 deg | 79.74 deg | ff_hot iled_ma=20 | extracted amplifier, other blocks schematic |
+| inner_booster_output: phase margin of the output-cascode booster loop | at least 60 deg | 72.787 deg | ff_hot iled_ma=20 | extracted amplifier, other blocks schematic |
+| inner_dac_reference: phase margin of the dac reference loop | at least 60 deg | 73.186 deg | ff_hot iled_ma=20 | extracted amplifier, other blocks schematic |
+| model_code_difference: held code of the model against the transistor calibration's | at most 0 | 0 | tt sample 1 | model against the transistor calibration (extracted amplifier) |
+| model_forced_code: model against transistors, offset at the full-scale code forced in test mode | at most 0.3 mV | 0.1855 mV | ss_cold sample 3 | model against the transistor calibration (extracted amplifier) |
+| model_sweep_residual: model's residual offset over raw offsets across the trim range, block-simulated steps | at most 0.75 mV | 0.57621 mV | ss_cold sample 1 | model, parameters from block runs of the extracted amplifier |
+| model_sweep_residual_typical: model's residual offset over raw offsets across the trim range, typical parts | at most 0.75 mV | 0.39252 mV | tt | model, parameters from block runs of the extracted amplifier |
+| residual_offset: residual offset of the drawn amplifier and trim DAC after the calibration search | at most 0.75 mV | 0.27451 mV | ff_hot sample 6 | extracted amplifier |
+| decision_noise: amplifier input noise averaged over one 1 us decision, an estimate from .noise | at most 50 uV | 23.635 uV | tt | extracted amplifier, other blocks schematic; an estimate from .noise |
 <!-- end of results -->
 
 The model rows compare the channel's real-number model (doc/model.rst) with the transistor calibration of the same corner and mismatch sample. The logic rows come from the sequencer's RTL against the model and from its synthesised netlist in Icarus (doc/logic.rst), and the flow rows from the stock OpenROAD flow (doc/flow.rst). The datasheet, doc/datasheet.rst, holds the same table.
@@ -37,7 +81,7 @@ The drawn amplifier alone, `signoff run signoff/warlume_ea.toml`: zero DRC error
 
 The cal bench also prints the LED current's overshoot at the release that ends calibration, with the reference at 200 mV and pwm high: 20.2 to 26.7% over 20 mA (a peak of about 24 to 25 mA), over the three corners and 8 samples. It has no row.
 
-The noise bench estimates the amplifier's input-referred noise from a noise analysis, because devices make no noise in a transient run. `signoff sim signoff/warlume.toml noise --corner tt,ss_cold,ff_hot` (warlume_ea extracted, the other blocks schematics, no mismatch) gives 29.3 to 30.7 µV rms from 1 Hz to 1 MHz, and at most 23.6 µV rms (tt) in one 1 µs decision, which is 0.047 of the 0.5 mV LSB. It has no row, so `signoff run` leaves it out. doc/noise.rst gives its figures and their effect on the calibration.
+The noise bench estimates the amplifier's input-referred noise from a noise analysis, because devices make no noise in a transient run. `signoff sim signoff/warlume.toml noise --corner tt,ss_cold,ff_hot` (warlume_ea extracted, the other blocks schematics, no mismatch) gives 29.3 to 30.7 µV rms from 1 Hz to 1 MHz, and at most 23.6 µV rms (tt) in one 1 µs decision, which is 0.047 of the 0.5 mV LSB. Its row of the project's own, decision_noise, holds the decision's noise at 50 µV (a tenth of a step) at every corner, so `signoff run` runs it. doc/noise.rst gives its figures and their effect on the calibration.
 
 The crossings of the specification's ranges beyond these corners (ss at 1.62 V and 85 C, ff at 1.62 V and −40 C, and the passives against the transistors) are run by `make crossings`, outside CI. Their table is doc/crossings.rst, and every row shown there is met.
 
