@@ -144,6 +144,9 @@ code.
    * - 48
      - done is asserted
 
+With a 1 MHz clock done rises 48.51 to 48.52 us after en at every corner and sample (cal bench,
+extracted amplifier), against the specification's 80 us.
+
 Calibration needs the reference at its product value. The DAC's unit current is the reference
 (vref - vrefn) over a resistor of the bias resistor's type, so the trim step scales with the
 reference: 0.51 to 0.56 mV at 200 mV, and half that at 100 mV. A code found with another

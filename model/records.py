@@ -165,7 +165,7 @@ Settling of the sense voltage
 
 Time until the sense voltage stays within 1 mV and within 0.1 mV of its final value, from enable
 with the filter at zero (power-up), and after a duty step from 5 to 100 % (10 to 200 mV) with the
-filter settled.
+filter settled, with the parameters of each corner's run without mismatch.
 
 {table(settle_rows, ("corner", "start", "final vdim", "to 1 mV (ms)", "to 0.1 mV (ms)"))}
 """)

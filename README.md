@@ -26,7 +26,7 @@ warlume_core is the filter and warlume_regulator, and warlume is the core with t
 
 ## Results
 
-Figures of one `signoff run signoff/warlume.toml` (about 10 minutes on eight cores) at the specification's corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capacitors high, cath 0.5 V) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low, cath 5.5 V). In every run warlume_ea is the netlist extracted from its layout (capacitance only), and warlume_d2v, warlume_bias, warlume_sink and warlume_rsense are schematics. Rows with samples use fixed mismatch seeds. The worst value over corners, points and samples is given.
+The table below is written by `make results` from the last sign-off run. Its corners are the specification's: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capacitors high, cath 0.5 V) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low, cath 5.5 V). In every transistor run warlume_ea is the netlist extracted from its layout (capacitance only), and warlume_d2v, warlume_bias, warlume_sink and warlume_rsense are schematics. Rows with samples use fixed mismatch seeds. The worst value over corners, points and samples is given, and the range where a row has a lower and an upper limit.
 
 <!-- results: written by doc/results.py -->
 Figures of `make signoff (signoff run signoff/warlume.toml and signoff/warlume_ea.toml), and signoff sim signoff/warlume.toml noise --corner tt,ss_cold,ff_hot for decision_noise`, the worst over corners, points and mismatch samples.
@@ -87,7 +87,7 @@ The crossings of the specification's ranges beyond these corners (ss at 1.62 V a
 
 The headroom is the sink gate's distance at 20 mA from the output ceiling, the highest output at which the amplifier's open-loop DC gain still reaches 80 dB.
 
-Items not built yet are listed with their reasons in signoff/pending, which every run prints.
+signoff/pending lists any item not built or not met, with its reason, and every run prints it. It is empty.
 
 ## Set-up and use
 
