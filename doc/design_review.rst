@@ -93,8 +93,10 @@ The figures of those runs are in the README.
      - The late-decision rule allowed Cout/gm up to 100 ns, which gives 89 mV.
      - moderate
      - About 25 fF on the internal output against 0.28 mS (0.09 ns at ff, 85 C).
-     - Bench cal rows, whose residual includes the late decision. The node's capacitance has
-       no bench of its own yet.
+     - Bench cal rows, whose residual includes the late decision. The model bench times the
+       output's rise after the entry and its fall from the high level on the extraction, and
+       the model's sweep across the trim range, late decisions included, gives at most 0.58 mV
+       (row model_sweep_residual, ss_cold, sample 1).
    * - R11
      - A forced test code stays in the only code register after test mode is left, so done
        stays high with the wrong code until en toggles.

@@ -1,4 +1,4 @@
-Figures of ``make signoff (signoff run signoff/warlume.toml and signoff/warlume_ea.toml), and signoff sim signoff/warlume.toml noise --corner tt,ss_cold,ff_hot for decision_noise``, the worst over corners, points and mismatch samples.
+Figures of ``.ci/run on a clean clone (make check: signoff run signoff/warlume.toml and signoff/warlume_ea.toml)``, the worst over corners, points and mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +179,11 @@ Figures of ``make signoff (signoff run signoff/warlume.toml and signoff/warlume_
      - 73.186 deg
      - ff_hot iled_ma=20
      - extracted amplifier, other blocks schematic
+   * - decision_noise: amplifier input noise averaged over one 1 us decision, an estimate from .noise
+     - at most 50 uV
+     - 23.635 uV
+     - tt
+     - extracted amplifier, other blocks schematic; an estimate from .noise
    * - model_code_difference: held code of the model against the transistor calibration's
      - at most 0
      - 0
@@ -204,8 +209,3 @@ Figures of ``make signoff (signoff run signoff/warlume.toml and signoff/warlume_
      - 0.27451 mV
      - ff_hot sample 6
      - extracted amplifier
-   * - decision_noise: amplifier input noise averaged over one 1 us decision, an estimate from .noise
-     - at most 50 uV
-     - 23.635 uV
-     - tt
-     - extracted amplifier, other blocks schematic; an estimate from .noise

@@ -29,7 +29,7 @@ warlume_core is the filter and warlume_regulator, and warlume is the core with t
 The table below is written by `make results` from the last sign-off run. Its corners are the specification's: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capacitors high, cath 0.5 V) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low, cath 5.5 V). In every transistor run warlume_ea is the netlist extracted from its layout (capacitance only), and warlume_d2v, warlume_bias, warlume_sink and warlume_rsense are schematics. Rows with samples use fixed mismatch seeds. The worst value over corners, points and samples is given, and the range where a row has a lower and an upper limit.
 
 <!-- results: written by doc/results.py -->
-Figures of `make signoff (signoff run signoff/warlume.toml and signoff/warlume_ea.toml), and signoff sim signoff/warlume.toml noise --corner tt,ss_cold,ff_hot for decision_noise`, the worst over corners, points and mismatch samples.
+Figures of `.ci/run on a clean clone (make check: signoff run signoff/warlume.toml and signoff/warlume_ea.toml)`, the worst over corners, points and mismatch samples.
 
 | row | limit | worst | where | netlist or model |
 |---|---|---|---|---|
@@ -67,12 +67,12 @@ Figures of `make signoff (signoff run signoff/warlume.toml and signoff/warlume_e
 | inner_booster_right: phase margin of the right folding-node booster loop | at least 60 deg | 79.74 deg | ff_hot iled_ma=20 | extracted amplifier, other blocks schematic |
 | inner_booster_output: phase margin of the output-cascode booster loop | at least 60 deg | 72.787 deg | ff_hot iled_ma=20 | extracted amplifier, other blocks schematic |
 | inner_dac_reference: phase margin of the dac reference loop | at least 60 deg | 73.186 deg | ff_hot iled_ma=20 | extracted amplifier, other blocks schematic |
+| decision_noise: amplifier input noise averaged over one 1 us decision, an estimate from .noise | at most 50 uV | 23.635 uV | tt | extracted amplifier, other blocks schematic; an estimate from .noise |
 | model_code_difference: held code of the model against the transistor calibration's | at most 0 | 0 | tt sample 1 | model against the transistor calibration (extracted amplifier) |
 | model_forced_code: model against transistors, offset at the full-scale code forced in test mode | at most 0.3 mV | 0.1855 mV | ss_cold sample 3 | model against the transistor calibration (extracted amplifier) |
 | model_sweep_residual: model's residual offset over raw offsets across the trim range, block-simulated steps | at most 0.75 mV | 0.57621 mV | ss_cold sample 1 | model, parameters from block runs of the extracted amplifier |
 | model_sweep_residual_typical: model's residual offset over raw offsets across the trim range, typical parts | at most 0.75 mV | 0.39252 mV | tt | model, parameters from block runs of the extracted amplifier |
 | residual_offset: residual offset of the drawn amplifier and trim DAC after the calibration search | at most 0.75 mV | 0.27451 mV | ff_hot sample 6 | extracted amplifier |
-| decision_noise: amplifier input noise averaged over one 1 us decision, an estimate from .noise | at most 50 uV | 23.635 uV | tt | extracted amplifier, other blocks schematic; an estimate from .noise |
 <!-- end of results -->
 
 The model rows compare the channel's real-number model (doc/model.rst) with the transistor calibration of the same corner and mismatch sample. The logic rows come from the sequencer's RTL against the model and from its synthesised netlist in Icarus (doc/logic.rst), and the flow rows from the stock OpenROAD flow (doc/flow.rst). The datasheet, doc/datasheet.rst, holds the same table.
@@ -107,7 +107,7 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | `make results` | the results tables of this README and of the datasheet, from the last `make check` |
 | `make plots` | the datasheet figures, outside CI: signoff sim into build/plots/, PNGs and doc/plots.rst into doc/ (`PLOTS_JOBS=2` runs at once; 21 minutes) |
 
-`make check` is what CI runs (.ci/run). On a clean clone with eight cores it took 10 minutes of wall time and 77 CPU-minutes; the longest single run was channel at tt (131 s while the other runs shared the cores).
+`make check` is what CI runs (.ci/run). On a clean clone with eight cores and an empty HOME it took 18 min 45 s of wall time and 117 CPU-minutes, and both configurations ended SIGNOFF PASS. The longest single run was the model bench at ss_cold, sample 4 (149 s while the other runs shared the cores). On two cores the same CPU time would take about an hour, an estimate that was not run.
 
 ## Files
 
