@@ -23,6 +23,10 @@ CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"),
 MODEL = ROOT / "build/model/warlume_model_cal_tb.vvp"
 SWEEP_POINTS = 401
 
+# the least reach of the trim range on either side (the plan's, row trim_range), below which a sweep
+# would judge a dead or shrunken dac over a range too small to fail
+SWEEP_REACH_MV = 14.0
+
 # the cal bench's forced code in the model bench: full scale, where every bit's measured step counts
 FORCED_CODE = 31
 
@@ -373,6 +377,12 @@ def spice(folder, name, text):
     return log
 
 
+def check_reach(low_mv, high_mv):
+    """The sweep must span the trim range's least reach on both sides."""
+    if min(-low_mv, high_mv) < SWEEP_REACH_MV:
+        raise BenchError(f"sweep: the trim range reaches only {low_mv:.3g} to {high_mv:.3g} mV")
+
+
 def run_model(folder, parameter_file, mode, *arguments):
     if not MODEL.is_file():
         raise BenchError(f"{MODEL.relative_to(ROOT)} is missing (make model)")
@@ -443,6 +453,7 @@ def main(mode):
 
     sweep = figures(run_model(folder, parameter_file, "sweep", f"+points={SWEEP_POINTS}"),
                     ("residual_mv", "worst_raw_offset_mv", "sweep_low_mv", "sweep_high_mv"))
+    check_reach(sweep["sweep_low_mv"], sweep["sweep_high_mv"])
     print(f"sweep_residual_mv = {sweep['residual_mv']:.6g}")
     print(f"sweep_worst_raw_offset_mv = {sweep['worst_raw_offset_mv']:.6g}")
     print(f"sweep_low_mv = {sweep['sweep_low_mv']:.6g}")

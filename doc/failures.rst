@@ -265,3 +265,24 @@ Held codes alone missed nominal steps
    a model. The cal bench's forced code in the model bench is now +31, and the model's offset
    there is compared with the transistors' (row model_forced_code). The nominal model misses
    it by more than 0.3 mV at every recorded seed.
+
+Model's calibration time read a cycle late
+   The model's calibration testbench printed 49.5 us where done rises 48.5 us after en, because
+   it read done in the same step as the clock edge that sets it. It now reads done just after
+   each edge.
+
+Logic bench case without its premise
+   Once the model timed the output's fall from its high level, the case that stops the clock
+   at the flipping code found the detector already flipped before the clock stopped, and
+   failed its own premise. Its raw offset is now set from the model's parameters so that the
+   output crosses the threshold 0.75 us after the code is applied, after the clock stops.
+
+Logic bench parameters older than the model
+   tests/cases/model_parameters_tt.txt was first copied from a model bench run made before the
+   entry's recovery was taken at positive offsets, so its recovery samples no longer matched the
+   bench. It is now written by make model-parameters from the present bench.
+
+Offset sweep that could not fail
+   The model's sweep spans the trim range that the measured steps give. A dead or shrunken DAC
+   would have shrunk the sweep with it and passed model_sweep_residual over a few points. The
+   model bench now fails a run whose sweep reaches less than 14 mV on either side.

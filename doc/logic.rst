@@ -78,8 +78,10 @@ clock stopped mid-search                   the clock stops low after edge 20 for
                                            may change, and the search resumes to the same code
                                            with done still at edge 48.
 clock stopped at the flip                  as above, after the edge that applies the flipping
-                                           code 16. The detector must flip while the clock is
-                                           stopped.
+                                           code 16, with the raw offset set so that the output
+                                           crosses the threshold 0.75 us after that edge, once
+                                           the clock has stopped. The detector must flip while
+                                           the clock is stopped.
 rst_n low                                  rst_n falls 0.3 us after edge 30, with the same
                                            checks as en. It is released with en high, and a whole
                                            calibration follows.
@@ -114,7 +116,7 @@ simulation, a summary that is not whole, or a failure count that differs from th
 Results
 -------
 
-``signoff sim signoff/warlume.toml logic --out /tmp/logicrun -j 2`` on the typical parameters:
+``signoff sim signoff/warlume.toml logic`` on the typical parameters of tests/cases/model_parameters_tt.txt:
 
 =========================  =========================================================
 item                       result
@@ -122,7 +124,7 @@ item                       result
 logic.failures             0 of 200 checks (row logic_bench, limit 0)
 logic.unknown_outputs      0 (row logic_reset, limit 0)
 calibrations               25, every done at edge 48
-largest residual           0.172 mV (flip at 0, small positive raw), of the cases
+largest residual           0.193 mV (flip at 0, small positive raw), of the cases
                            with a flip
 run time                   about 4 s, of which about 1 s for the reset test
 =========================  =========================================================

@@ -47,8 +47,8 @@ Parameters and the block runs that give them
 The model bench runs three decks at the corner and seed of its run, then the model. The trim
 steps and the calibration entry are run on the whole channel's netlist, with sources in the
 sequencer's place (benches/model_sequencer.spice), because the kit draws mismatch in the order of
-the instances. A deck with the regulator alone draws another part, whose raw offset differed from
-the channel's by up to 2.7 mV at the same seed (doc/failures.rst).
+the instances, and a deck with the regulator alone draws another part (doc/failures.rst, "Model
+block runs drew another part").
 
 .. list-table::
    :header-rows: 1

@@ -133,6 +133,16 @@ class Ramp(unittest.TestCase):
             model_bench.ramp(self.entry(rate=2e10))
 
 
+class Reach(unittest.TestCase):
+    def test_full_range_passes(self):
+        model_bench.check_reach(-16.1, 16.3)
+
+    def test_short_or_dead_range_fails_on_either_side(self):
+        for low, high in ((-16.1, 8.0), (-8.0, 16.3), (0.0, 0.0)):
+            with self.assertRaises(model_bench.BenchError):
+                model_bench.check_reach(low, high)
+
+
 class Figures(unittest.TestCase):
     def test_last_value_of_each_name(self):
         log = "a = 1\nnoise\nb = 2.5e-3\na = 3\n"
