@@ -28,10 +28,11 @@ rhalf logic_low half 50
 rhpol logic_low hpol 50
 
 xbias en ib1 ib2 vdd 0 warlume_bias
-xea vdim kh out cmp cal pol mag4 mag3 mag2 mag1 mag0 half hpol tst atest vref kl
+xea vdim kh out cmp vth cal pol mag4 mag3 mag2 mag1 mag0 half hpol tst atest vref kl
 + ib1 ib2 en vdd 0 warlume_ea
 xsink out cath src hold vdd 0 warlume_sink
 xrsense src kh kl 0 warlume_rsense
+xrep vth cal 0 0 vdd vdd vth sky130_fd_sc_hd__nand2_1
 catest atest 0 2p
 
 .control

@@ -41,11 +41,12 @@ vhpol hpol_in 0 0
 rhpol hpol_in hpol 50
 
 xbias en ib1 ib2 vdd 0 warlume_bias
-xea vdim kh out cmp cal pol mag4 mag3 mag2 mag1 mag0 half hpol tst atest vref kl
+xea vdim kh out cmp vth cal pol mag4 mag3 mag2 mag1 mag0 half hpol tst atest vref kl
 + ib1 ib2 en vdd 0 warlume_ea
 xsink out cath src hold vdd 0 warlume_sink
 xrsense src kh kl 0 warlume_rsense
 xdet cmp cal 0 0 vdd vdd det sky130_fd_sc_hd__nand2_1
+xrep vth cal 0 0 vdd vdd vth sky130_fd_sc_hd__nand2_1
 
 .control
 set num_threads=1

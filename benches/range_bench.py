@@ -32,10 +32,20 @@ class BenchError(Exception):
     pass
 
 
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def input_fingers(netlist, gate="inp"):
     """Instance and model of every pfet in warlume_ea whose gate is the given net."""
     inside, fingers = False, []
-    for line in netlist.splitlines():
+    for line in logical_lines(netlist):
         words = line.split()
         if not words:
             continue
@@ -46,7 +56,7 @@ def input_fingers(netlist, gate="inp"):
         elif inside:
             match = DEVICE.match(line)
             if match and match.group(3) == gate:
-                fingers.append(("x" + match.group(1), match.group(6)))
+                fingers.append(("x" + match.group(1).lower(), match.group(6)))
     return fingers
 
 
@@ -136,6 +146,22 @@ def expected_code(raw_mv, full_mv, full_code):
     return (-magnitude if raw_mv > 0 else magnitude), step
 
 
+def check_fingers(fingers, other):
+    """The pair's two sides must both be found, finger for finger."""
+    if not fingers or len(fingers) != len(other):
+        raise BenchError(f"warlume_ea: {len(fingers)} pfets on inp against {len(other)} on ing")
+
+
+def judge(found, full_code):
+    """The code that the raw offset calls for, the held code's distance from it, and whether the
+    half cell went the wrong way: against the held direction after a flip, with it when code 31
+    never flipped."""
+    expected, step = expected_code(found["raw_offset_mv"], found["full_offset_mv"], full_code)
+    saturated = abs(found["raw_offset_mv"]) > FULL_CODE * step
+    half_wrong = found["half_on"] < 0.5 or (found["half_with_code"] > 0.5) != saturated
+    return expected, step, abs(found["code"] - expected), int(half_wrong)
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -145,8 +171,7 @@ def main():
     netlist = netlist_path.read_text()
     fingers = input_fingers(netlist, "inp")
     other = input_fingers(netlist, "ing")
-    if not fingers or len(fingers) != len(other):
-        raise BenchError(f"warlume_ea: {len(fingers)} pfets on inp against {len(other)} on ing")
+    check_fingers(fingers, other)
 
     # the full-scale code is taken against the bench offset's sign, the side the search will count
     full_code = -FULL_CODE if vos_mv > 0 else FULL_CODE
@@ -161,9 +186,7 @@ def main():
 
     found = figures(log, ("residual_offset_mv", "residual_signed_mv", "raw_offset_mv", "full_offset_mv",
                           "code", "cal_time_us", "overshoot_pct", "half_on", "half_with_code"))
-    expected, step = expected_code(found["raw_offset_mv"], found["full_offset_mv"], full_code)
-    saturated = abs(expected) == FULL_CODE and abs(found["raw_offset_mv"]) > FULL_CODE * step
-    half_wrong = found["half_on"] < 0.5 or (found["half_with_code"] > 0.5) != saturated
+    expected, step, code_error, half_wrong = judge(found, full_code)
 
     print(f"fingers = {len(fingers)}")
     for name in ("residual_offset_mv", "residual_signed_mv", "raw_offset_mv", "full_offset_mv", "cal_time_us",
@@ -172,8 +195,8 @@ def main():
     print(f"step_mv = {step:.6g}")
     print(f"code = {found['code']:.0f}")
     print(f"expected_code = {expected}")
-    print(f"code_error = {abs(found['code'] - expected):.0f}")
-    print(f"half_error = {int(half_wrong)}")
+    print(f"code_error = {code_error:.0f}")
+    print(f"half_error = {half_wrong}")
     return 0
 
 

@@ -24,8 +24,9 @@ rprobe2 ib2_bias ib2 10k
 vin vin 0 0.1
 vrefsrc vref 0 0.2
 rlow logic_low 0 50
-xea vin vin out cmp logic_low logic_low logic_low logic_low logic_low logic_low logic_low
+xea vin vin out cmp vth logic_low logic_low logic_low logic_low logic_low logic_low logic_low
 + logic_low logic_low logic_low atest vref 0 ib1 ib2 en vdd 0 warlume_ea
+xrep vth logic_low 0 0 vdd vdd vth sky130_fd_sc_hd__nand2_1
 catest atest 0 2p
 
 .control

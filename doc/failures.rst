@@ -177,6 +177,29 @@ Multi-finger mirrors
    ngspice bins a multi-finger device by its total width, so a 12-finger tail copy gave 10.8
    times the unit instead of 12. Ratioed mirrors are separate unit instances.
 
+Late flips from the calibration high level
+   With an offset added to the input pair (bench range), the extracted amplifier held one
+   code too many on the negative side at ss_cold: -0.55 mV at a raw offset of +12.1 mV,
+   code -23 where code -22 already lay 0.27 mV past balance. The high clamp held cmp at the
+   mirror gate plus an lvt threshold (1.27 to 1.46 V over the corners) and the low clamp at the
+   booster level less an nfet threshold (0.40 to 0.54 V), around a detector threshold of 0.67
+   to 0.92 V. cmp falls at about 2.3 V/us per mV of offset at ss_cold, so an offset past
+   balance by less than about 0.3 mV did not bring it down to the threshold within the 1 us
+   step, and the flip was read one code late. The rise from the low clamp was 0.13 V at
+   ss_cold, which is why the positive side held. The fault was not tied to high codes: every
+   positive offset calibrates from the high level, and the seeds of the cal bench were mostly
+   negative.
+
+   A resistor from cmp to a replica of the detector (a res_xhigh_po of 2 to 6 Mohm) made the
+   output a first-order stage, but gain over time constant is gm / C, so a time constant short
+   enough for the step left a gain of 250 to 1,700, and the replica's mismatch against the
+   detector (about 30 mV) then moved the flip by 0.1 mV (tt, sample 1). Both clamps now take
+   their gates from diodes stacked on the replica (a nand2_1 with its input on its output,
+   beside the detector), so they hold cmp within about 0.15 V of the detector's threshold on
+   either side, and carry a few nA at the threshold itself. With the low clamp at L = 1 um it
+   carried 12 nA there (the narrow device's threshold is low), which left the same mismatch
+   term, so it is L = 4 um. Bench range: 0.33 mV worst over the corners and injected offsets.
+
 Bias core gm times R
    With L = 0.5 um in the beta multiplier, drain-voltage effects spread gm x R from 1.54 to
    2.03 over the corners and the LSB from 0.39 to 0.53 mV. L = 3 um holds gm x R at 1.38 to

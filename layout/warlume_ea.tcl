@@ -33,8 +33,11 @@ set switch_width 0.42
 set switch_length 0.15
 set inverter_width 0.84
 set input_switch_length 0.5
-set clamp_width 2
-set clamp_length 0.5
+set clamp_width 0.42
+set clamp_length 4
+set clamp_bias_width 3.5
+set clamp_bias_length 1
+set clamp_bias_fingers 2
 set pass_n_width 2
 set pass_p_width 4
 set pass_p_length 0.35
@@ -567,7 +570,8 @@ foreach side [concat [lreverse $outward] vbn $outward] {
 lappend sinks \
     [list dummy nfet $unit_width $unit_length] \
     [list nfet $switch_width $switch_length 1 enb {vss vbn}] \
-    [list nfet $switch_width $switch_length 1 enb {vss cs}]
+    [list nfet $switch_width $switch_length 1 enb {vss cs}] \
+    [list nfet $switch_width $bias_length 1 vbn {vss gp}]
 device_group sinks n vss $sinks
 
 # regulated cascodes with their boosters, output-cascode booster, mode switches
@@ -581,8 +585,9 @@ device_group cascodes n vss [list \
     [list dummy nfet $cascode_width $cascode_length] \
     [list nlvt $pass_n_width $switch_length 1 calb {cmp out}] \
     [list nfet $clamp_width $clamp_length 1 gcl {cmp vdd}] \
+    [list nfet $clamp_bias_width $clamp_bias_length $clamp_bias_fingers gn {vth gn vth}] \
     [list nfet $switch_width $switch_length 1 calb {vss gcl}] \
-    [list nfet $switch_width $switch_length 1 cal {pm gch}] \
+    [list nfet $switch_width $switch_length 1 cal {gp gch}] \
     [list nfet $switch_width $input_switch_length 1 calb {inn ing}] \
     [list nfet $switch_width $input_switch_length 1 cal {ing inp}] \
     [list nfet $switch_width $switch_length 1 tst {atest inn}] \
@@ -622,7 +627,8 @@ for {set i 0} {$i < $tail_units / 2} {incr i} {
 lappend tail \
     [list dummy pfet $unit_width $unit_length] \
     [list pfet $bias_width $bias_length 1 ib1 {vdd gbl}] \
-    [list pfet $bias_width $bias_length 1 ib1 {vdd gbr}]
+    [list pfet $bias_width $bias_length 1 ib1 {vdd gbr}] \
+    [list pfet $switch_width $bias_length 1 ib1 {vdd gn}]
 device_group tail p vdd $tail
 
 # pmos cascode mirror, interdigitated, with its cascodes, the ib2 diode, clamps and booster loads;
@@ -640,8 +646,9 @@ lappend mirror \
     [list plvt $top_finger $top_cascode_length $top_cascode_fingers gc {tr cmp tr}] \
     [list plvt $pass_p_width $pass_p_length 1 cal {cmp out}] \
     [list plvt $switch_width $sense_p_length 1 gch {cmp vss}] \
+    [list plvt $clamp_bias_width $sense_p_length $clamp_bias_fingers gp {vth gp vth}] \
     [list pfet $diode_width $diode_length 1 ib2 {px ib2}] \
-    [list pfet $switch_width $switch_length 1 calb {gbl gcl}] \
+    [list pfet $switch_width $switch_length 1 calb {gn gcl}] \
     [list pfet $switch_width $switch_length 1 cal {vdd gch}] \
     [list pfet $boost_load_width $boost_load_length 1 ga {vdd ga}] \
     [list pfet $boost_load_width $boost_load_length 1 ga {vdd gc}]
@@ -925,8 +932,8 @@ foreach names $tiers {
 }
 
 # labels for the ports and for probing
-set labelled {inp inn out cmp cal pol mag4 mag3 mag2 mag1 mag0 half hpol tst atest vref vrefn ib1 ib2 en vdd vss
-    fl fr gbl gbr gc tr tl pm cs vx vr dg sum hsum px ga sr sl bt ing}
+set labelled {inp inn out cmp vth cal pol mag4 mag3 mag2 mag1 mag0 half hpol tst atest vref vrefn ib1 ib2 en vdd vss
+    fl fr gbl gbr gc tr tl pm cs vx vr dg sum hsum px ga sr sl bt ing gn gp}
 foreach net $labelled {
     if {![info exists label_at($net)]} {
         error "no metal to label $net on"

@@ -6,7 +6,7 @@
 + l_bias_en l_cal l_hold l_pol l_mag4 l_mag3 l_mag2 l_mag1 l_mag0 l_half l_hpol det
 
 xbias bias_en ib1 ib2 vdd vss warlume_bias
-xea vdim kh out cmp cal pol mag4 mag3 mag2 mag1 mag0 half hpol tst atest vref vrefn ib1 ib2 bias_en vdd vss warlume_ea
+xea vdim kh out cmp vth cal pol mag4 mag3 mag2 mag1 mag0 half hpol tst atest vref vrefn ib1 ib2 bias_en vdd vss warlume_ea
 xsink gate cath src hold vdd vss warlume_sink
 xrsense src kh vrefn pgnd warlume_rsense
 
@@ -25,6 +25,9 @@ xb_mag1 l_mag1 vss vss vdd vdd mag1 sky130_fd_sc_hd__buf_2
 xb_mag0 l_mag0 vss vss vdd vdd mag0 sky130_fd_sc_hd__buf_2
 xb_half l_half vss vss vdd vdd half sky130_fd_sc_hd__buf_2
 xb_hpol l_hpol vss vss vdd vdd hpol sky130_fd_sc_hd__buf_2
+
+* replica of the detector, input on output, which centres the calibration clamps on its threshold
+xrep vth cal vss vss vdd vdd vth sky130_fd_sc_hd__nand2_1
 .ends warlume_regulator
 
 * analog core: dimming filter and regulation loop

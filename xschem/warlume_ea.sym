@@ -25,6 +25,9 @@ T {out} 75 -286 0 1 0.2 0.2 {}
 B 5 97.5 -242.5 102.5 -237.5 {name=cmp dir=out}
 L 4 80 -240 100 -240 {}
 T {cmp} 75 -246 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vth dir=in}
+L 4 80 0 100 0 {}
+T {vth} 75 -6 0 1 0.2 0.2 {}
 B 5 -102.5 -202.5 -97.5 -197.5 {name=cal dir=in}
 L 4 -100 -200 -80 -200 {}
 T {cal} -75 -206 0 0 0.2 0.2 {}
