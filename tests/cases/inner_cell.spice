@@ -14,5 +14,8 @@ X1 dg vx vr vss sky130_fd_pr__nfet_01v8_lvt ad=1
 X2 vr vx dg vss sky130_fd_pr__nfet_01v8_lvt ad=1 w=5 l=0.5
 X3 cmp gbr fr vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
 X4 fr gcl cmp vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
+X5 cs ing fr vdd sky130_fd_pr__pfet_01v8_lvt ad=0.98 w=7 l=0.5
+X6 fr ing cs vdd sky130_fd_pr__pfet_01v8_lvt ad=0.98 w=7 l=0.5
+X7 fl inp cs vdd sky130_fd_pr__pfet_01v8_lvt ad=0.98 w=7 l=0.5
 C7 gbl vss 3f
 .ends
