@@ -1,8 +1,9 @@
 * settled start of the dimming filter
-* the run starts a time start_offset into a pwm high phase, where mid and vdim stand above their
-* means by the same small amount, lift. The operating point is taken with pwm high and vref at
-* duty * vref + lift, so both nodes settle there, leakage included, and vref steps to its value at
-* 1 ns. First-order mid with vdim held; filter_r and filter_c are the nominal sections.
+* the run starts a time start_offset into a pwm high phase, where mid and vdim stand off their
+* means by the same small amount, lift, which is negative (the nodes stand below). The operating
+* point is taken with pwm high and vref at duty * vref + lift, so both nodes settle there, leakage
+* included, and vref steps to its value at 1 ns. First-order mid with vdim held; filter_r and
+* filter_c are the nominal sections.
 .param duty_bounded = {min(duty, 0.99)}
 .param tau_mid = {filter_c * filter_r / 2}
 .param swing = {vref_volts / 2}

@@ -1,7 +1,10 @@
-* settled start at duty 0.5: one period from the start returns to the start, 75 pA through 20 Mohm included
+* settled start at duty 0.5 and 20 kHz: one period from the start returns to the start, 75 pA through 20 Mohm included
 * expect vdim_start_mv 98.4688 0.002
 * expect vdim_drift_uv 0 0.5
 * expect mid_drift_uv 0 2
+* expect mid_lift_uv -31.23 1
+* expect vdim_lift_uv -31.23 1
+.param pwm_khz = 20
 .param duty = 0.5
 .include $ROOT/tests/cases/settled_stub.inc
 .end

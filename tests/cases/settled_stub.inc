@@ -1,7 +1,8 @@
 * stand-in channel for the settled-start cases: ideal switches, two 10 Mohm and 50 pF sections, 75 pA out of vdim
 .param vdd = 1.8
 .param vcath = 1.0
-.param period = 50u
+.param pwm_hz = {pwm_khz * 1000}
+.param period = {1 / pwm_hz}
 .param vref_volts = 0.2
 .param supply_start = 1
 .param t_ramp = 10n
@@ -58,11 +59,18 @@ rpin_atest atest 0 1meg
 .include ../../benches/channel_rig.inc
 
 .control
-tran 10n 51u 0 10n
+let t_run = period + 1u
+tran 10n $&t_run 0 10n
 meas tran vdim_start find v(xdut.xcore.vdim) at=0
-meas tran vdim_end find v(xdut.xcore.vdim) at=50u
+meas tran vdim_end find v(xdut.xcore.vdim) at=$&period
 meas tran mid_start find v(xdut.xcore.xd2v.mid) at=0
-meas tran mid_end find v(xdut.xcore.xd2v.mid) at=50u
+meas tran mid_end find v(xdut.xcore.xd2v.mid) at=$&period
+meas tran mid_avg avg v(xdut.xcore.xd2v.mid) from=0 to=$&period
+meas tran vdim_avg avg v(xdut.xcore.vdim) from=0 to=$&period
+let mid_lift_uv = (mid_start - mid_avg) * 1e6
+let vdim_lift_uv = (vdim_start - vdim_avg) * 1e6
+echo "mid_lift_uv = $&mid_lift_uv"
+echo "vdim_lift_uv = $&vdim_lift_uv"
 let vdim_drift_uv = (vdim_end - vdim_start) * 1e6
 let mid_drift_uv = (mid_end - mid_start) * 1e6
 let vdim_start_mv = vdim_start * 1000
