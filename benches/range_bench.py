@@ -21,8 +21,8 @@ AMPLIFIER = "xdut.xcore.xreg.xea"
 FULL_CODE = 31
 
 # the full-scale code is forced once the raw offset has been read, and read over the last 5 us
-RAW_END_S = 92e-6
-FULL_END_S = 112e-6
+RAW_END_S = 68e-6
+FULL_END_S = 78e-6
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 DEVICE = re.compile(r"^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__pfet_\S+)", re.I)
@@ -86,19 +86,19 @@ def range_deck(header, netlist, cal_text, fingers, vos_v, full_code):
     forced = " ".join(f"code_force{5 - index} = 0" for index in range(6))
     bits = " ".join(f"code_full{5 - index} = {bit}" for index, bit in enumerate(code_bits(full_code)))
     text = replace_once(text, f".param {forced}\n", f".param {forced}\n.param {bits}\n")
-    text = replace_once(text, "tran 50n 92u 0 100n\n",
+    text = replace_once(text, "tran 50n 68u 0 100n\n",
                         offset_lines(fingers, vos_v) + f"tran 50n {FULL_END_S * 1e6:.6g}u 0 100n\n")
-    text = replace_once(text, "let t_read = 71u\n",
-                        "let t_read = 71u\n"
+    text = replace_once(text, "let t_read = 57u\n",
+                        "let t_read = 57u\n"
                         f"meas tran full_avg avg v(xdut.xcore.kh) from={(FULL_END_S - 5e-6) * 1e6:.6g}u"
                         f" to={FULL_END_S * 1e6:.6g}u\n"
                         f"meas tran vdim_full_avg avg v(xdut.xcore.vdim) from={(FULL_END_S - 5e-6) * 1e6:.6g}u"
                         f" to={FULL_END_S * 1e6:.6g}u\n"
                         "let full_offset_mv = (full_avg - vdim_full_avg) * 1000\n"
                         'echo "full_offset_mv = $&full_offset_mv"\n'
-                        "meas tran half_level find v(xdut.l_half) at=71u\n"
-                        "meas tran hpol_level find v(xdut.l_hpol) at=71u\n"
-                        "meas tran pol_level find v(xdut.l_pol) at=71u\n"
+                        "meas tran half_level find v(xdut.l_half) at=57u\n"
+                        "meas tran hpol_level find v(xdut.l_hpol) at=57u\n"
+                        "meas tran pol_level find v(xdut.l_pol) at=57u\n"
                         "let half_on = half_level gt logic_half\n"
                         "let half_with_code = (hpol_level gt logic_half) eq (pol_level gt logic_half)\n"
                         'echo "half_on = $&half_on"\n'

@@ -93,14 +93,14 @@ class Deck(unittest.TestCase):
     def test_cal_bench_anchors_found(self):
         text = range_bench.range_deck("header.spice", "cells.spice", CAL.read_text(), [("x42", "m")], 7e-3, -31)
         self.assertIn("alter @m.xdut.xcore.xreg.xea.x42.mm[delvto] = $&delvto_new", text)
-        self.assertIn("tran 50n 112u 0 100n", text)
+        self.assertIn("tran 50n 78u 0 100n", text)
         self.assertIn(".param code_full5 = 1 code_full4 = 1 code_full3 = 1", text)
         self.assertNotIn("wrdata", text)
         self.assertEqual(text.count(".control"), text.count(".endc"))
 
     def test_garbled_cal_bench_fails(self):
         with self.assertRaises(range_bench.BenchError):
-            range_bench.range_deck("h", "c", CAL.read_text().replace("tran 50n 92u 0 100n", "tran 50n 90u"), [], 0, 31)
+            range_bench.range_deck("h", "c", CAL.read_text().replace("tran 50n 68u 0 100n", "tran 50n 90u"), [], 0, 31)
 
     def test_missing_figure_fails(self):
         with self.assertRaises(range_bench.BenchError):

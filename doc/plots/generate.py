@@ -44,7 +44,7 @@ FIGURES = [
            "The dim bench's sense error (kh against D times the reference, averaged over the last PWM period) "
            "at five dimming levels and the three corners, without mismatch."),
     Figure("residual_offset.png", "Residual offset after calibration", "cal", figures.residual_offset,
-           "The cal bench's residual offset (kh − vdim averaged from 66 to 71 us) for each of the 8 mismatch "
+           "The cal bench's residual offset (kh − vdim averaged from 52 to 57 us) for each of the 8 mismatch "
            "seeds at each corner."),
     Figure("trim_transfer.png", "Trim DAC transfer", "trim", figures.trim_transfer,
            "The trim bench's residual (kh − vdim) at every code from −31 to 31 at vdim 100 mV, and the half "
@@ -55,7 +55,7 @@ FIGURES = [
            "degrees where the gain crosses 0 dB."),
     Figure("calibration_waveform.png", "Calibration waveform", "cal", figures.calibration_waveform,
            "The cal bench at tt for the sample whose search counts furthest: kh and vdim, the LED current, "
-           "the code at the pins, hold and done. Code 0 is forced from 72 us."),
+           "the code at the pins, hold and done. Code 0 is forced from 58 us."),
     Figure("model_ripple.png", "Filter ripple from the model", RECORDS, figures.model_ripple,
            "Peak-to-peak ripple of vdim in the periodic state against duty at 20, 50 and 100 kHz, at the "
            "three corners, from the channel's model."),
