@@ -28,7 +28,8 @@
 set num_threads=1
 save v(xdut.xcore.kh) v(vrefn) v(vref) v(xdut.xcore.vdim) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 let t_stop = 20 * period
-let t_max = period / 50
+* the pwm edges set their own breakpoints; a fiftieth of a period moved the sense error by 0.3 uV
+let t_max = period / 10
 tran 50n $&t_stop 0 $&t_max
 let t_from = 19 * period
 let t_read = t_stop - 0.1u

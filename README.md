@@ -87,7 +87,7 @@ The crossings of the specification's ranges beyond these corners (ss at 1.62 V a
 
 The headroom is the sink gate's distance at 20 mA from the output ceiling, the highest output at which the amplifier's open-loop DC gain still reaches 80 dB.
 
-signoff/pending lists any item not built or not met, with its reason, and every run prints it. It is empty.
+signoff/pending lists any item not built or not met, with its reason, and every run prints it. It holds the four blocks not yet drawn (warlume_sink, warlume_rsense, warlume_bias and warlume_d2v), whose configurations and locked rows follow their layouts.
 
 ## Set-up and use
 
@@ -129,11 +129,12 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 
 | bench | what it runs | rows |
 |---|---|---|
-| cal | enable at the 200 mV reference with pwm high, calibration, 20 us of regulation, then code 0 forced | residual_offset, cal_time |
-| dim | enable from the settled filter, calibration, 20 periods of 20 kHz pwm | sense_error |
+| cal | enable at the 200 mV reference with pwm high, calibration, 10 us of regulation, then code 0 forced | residual_offset, cal_time |
+| range | command bench: benches/range_bench.py, the cal bench with a bench offset vos (−20 to 20 mV) added to the threshold of every inp-side finger of the input pair, then a full-scale code forced, which gives the mean step and the code that the raw offset calls for | range_residual, range_residual_stretch, range_code, range_full_scale_code, range_full_scale_done, range_full_scale_half |
+| dim | enable from the settled filter, calibration, 20 periods of pwm at 20 kHz, or at pwm_khz where a row sets it | sense_error, sense_error_100khz, sense_error_full_scale_edges |
 | channel | vdd ramp with en high, rst_n released after the ramp, 50% duty from the settled filter | function_tt, function |
 | loop | op and ac on warlume_regulator, loop broken between amplifier and sink gate (Tian's two injections), at trim codes 0 and ±31 | phase_margin, phase_margin_full_code |
-| inner | command bench: each local loop of warlume_ea opened at the gate it drives (benches/inner_loops.py) | inner_booster_left, inner_booster_right, inner_booster_output, inner_dac_reference |
+| inner | command bench: each local loop of warlume_ea opened at the gate it drives (benches/inner_loops.py), in regulation (cal 0) and in calibration (cal 1) with the sink gate held off and cmp held at the detector's own threshold | inner_booster_left, inner_booster_right, inner_booster_output, inner_dac_reference |
 | model | command bench: benches/model_bench.py, block runs on the channel's netlist at the corner and seed, the model's calibration, the transistor calibration (benches/cal.sp with code +31 forced afterwards), and the model's sweep of raw offsets | model_agreement, model_code_difference, model_forced_code, model_sweep_residual, model_sweep_residual_typical |
 | logic | command bench: benches/logic_bench.sh, the sequencer's RTL in the channel model at the typical parts' parameters (25 calibrations, en and rst_n dropped, the clock stopped, test mode), then benches/logic_reset.sh | logic_bench, logic_reset |
 | flow | command bench: flow/run_flow.sh, the sequencer through the stock flow, then timed at the slow and fast corners with a 5% derate | flow_violations, flow_slack |
@@ -147,8 +148,14 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 
 The trim, loop and cal benches also write data files into their run folders for the datasheet figures: trim_residual.txt (residual in mV against code) and trim_half.txt, loop_gain.txt (loop gain in dB and phase in degrees against frequency), and cal_wave.txt (the saved waveforms on a 0.2 us grid). They change no printed figure.
 
+The range bench calibrates across the whole trim range. A bench offset vos is added to the threshold shift (delvto) of every finger of the input pair whose gate is inp, on top of the finger's own mismatch draw, so it acts in calibration and in regulation as the amplifier's own offset does (a positive vos raises kh against vdim). The fingers are found in the simulated netlist. A source in series with inp would not do, because in calibration inn joins inp inside the amplifier. The bench prints the held code, the raw offset with code 0 forced and the offset at the full-scale code, and from these the mean step and the code that the raw offset calls for. Rows range_residual and range_code run at vos of −13, −7, 7 and 13 mV at every corner over 2 samples, and the full-scale rows at ±20 mV at tt.
+
+The dim bench runs the PWM at 20 kHz unless a row sets pwm_khz. Row sense_error_100khz runs it at 100 kHz at 10, 100 and 190 mV, and row sense_error_full_scale_edges runs 190 mV at 20 kHz, where duty 0.95 puts both edges near full scale. Both read the last of 20 periods, so at 100 kHz the error is read 190 µs after enable rather than 950 µs, and more of the charge that enable puts on vdim is still there (vdim_step_mv, the change of vdim against kl from enable to the first period start after the clock stops).
+
+In calibration the inner bench first forces cmp in the same circuit until det sits at half the supply, the sequencer's input threshold. It then searches a dc source in series with the gates of the input device on ing until cmp sits at that threshold (benches/hold_search.ctl). The source has no ac value, so the loops are measured as drawn. A run whose cmp ends more than 2 mV from the threshold fails.
+
 The benches on warlume_regulator set the dimming level behind the filter's output section: they measure the sense resistance at full scale and correct the level by the current error times it, so each runs at its named current whatever offset the trim code adds.
 
-The channel benches start the dimming filter from its own settled state: the operating point is taken with the filter driven at its mean, so leakage into mid and vdim is included, and the run starts at the PWM phase where both nodes stand above their means by the same small amount (benches/settled_start.inc). The clock is a pulse train of a set count. The dim bench stops it in its low phase once done is set; the channel and iq benches keep it running.
+The channel benches start the dimming filter from its own settled state: the operating point is taken with the filter driven at its mean, so leakage into mid and vdim is included, and the run starts at the PWM phase where both nodes stand below their means by the same small amount (benches/settled_start.inc). The clock is a pulse train of a set count. The dim bench stops it in its low phase once done is set; the channel and iq benches keep it running.
 
 Planted faults, each a patch in tests/faults applied to a copy: bias_kick_gate (the start-up pull-down's gate on ng, caught by bias_startup), dac_unit_wrong_bit (a bit-4 DAC unit wired to bit 3 in the layout, caught by LVS), dac_unit_to_msb (a bit-3 DAC unit wired to bit 4 in the schematic and the layout alike, caught by model_sweep_residual_typical) and flip_late (the sequencer holds the code applied when the registered flip arrives, one above the code that flipped, caught by logic_bench with 38 failures).
