@@ -2,13 +2,13 @@
 """Command bench of the channel model at one corner and seed.
 
 block: the block runs alone, printing the model's parameters
-agreement: block runs, the model's calibration and the transistor calibration (benches/cal.sp),
-then the model's calibration over raw offsets across the whole trim range
+agreement: block runs, then the model's and the transistors' calibrations (benches/cal.sp) at the
+seed's own offset and at offsets injected into the input pair, then the model's calibration over raw
+offsets across the whole trim range
 
-The trim steps, the loop's bandwidth and the calibration entry are run on the whole channel's
-netlist with sources in the sequencer's place (benches/model_sequencer.spice), because mismatch is
-drawn in the order of the instances, so only the same netlist gives the amplifier the mismatch that
-it has in the transistor calibration. The loaded gain and the filter come from the parts alone.
+Every block run is made on the whole channel's netlist with sources in the sequencer's place
+(benches/model_sequencer.spice), because the kit draws mismatch in the order of the instances, so
+only the same netlist gives the amplifier the mismatch that it has in the transistor calibration.
 """
 import math
 import os
@@ -16,6 +16,8 @@ import pathlib
 import re
 import subprocess
 import sys
+
+from range_bench import input_fingers, offset_lines
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"),
@@ -27,16 +29,14 @@ SWEEP_POINTS = 401
 # would judge a dead or shrunken dac over a range too small to fail
 SWEEP_REACH_MV = 14.0
 
-# the cal bench's forced code in the model bench: full scale, where every bit's measured step counts
-FORCED_CODE = 31
+FULL_CODE = 31
+
+# offsets added to the input pair's inp-side thresholds, each with the code forced after its calibration:
+# full scale on the side that the search takes
+INJECTED = {"minus13": -13e-3, "plus13": 13e-3}
+FORCED_CODES = {"own": FULL_CODE, "minus13": FULL_CODE, "plus13": -FULL_CODE}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-PART_FIGURES = (
-    "filter_ref_v", "filter_mid_offset_v", "filter_vdim_offset_v", "ea_gain",
-    "filter_hm_re", "filter_hm_im", "filter_hv_re", "filter_hv_im",
-    "filter_current_re", "filter_current_im", "filter_frequency_hz",
-)
 
 # trim settings of the step run, each a signed code and a half cell up (+1), down (-1) or off (0)
 STEP_SETTINGS = {
@@ -46,30 +46,44 @@ STEP_SETTINGS = {
     "half_up": (0, 1),
     "half_down": (0, -1),
 }
-STEP_FIGURES = (*(f"offset_{label}_v" for label in STEP_SETTINGS), "gate_v", "loop_bandwidth_hz")
+STEP_FIGURES = (*(f"offset_{label}_v" for label in STEP_SETTINGS), "gate_v", "loop_bandwidth_hz",
+                "filter_ref_v", "filter_mid_offset_v", "filter_vdim_offset_v",
+                "filter_hm_re", "filter_hm_im", "filter_hv_re", "filter_hv_im",
+                "filter_current_re", "filter_current_im", "ea_gain",
+                *(f"raw_offset_{name}_v" for name in INJECTED))
+FILTER_HZ = 100
+GAIN_HZ = 10
+STEP_SAVES = ("v(xdut.xcore.kh)", "v(xdut.xcore.vdim)", "v(xdut.gate)", "v(xdut.out)", "v(vref)", "v(vrefn)",
+              "v(xdut.xcore.xd2v.mid)", "i(vrefsrc)")
+ENTRY_SAVES = ("v(xdut.xcore.kh)", "v(xdut.xcore.vdim)", "v(vrefn)", "v(xdut.out)", "v(xdut.xcore.xreg.cmp)",
+               "v(xdut.xcore.xreg.cal)", "v(xdut.xcore.xreg.hold)", "v(xdut.det)")
+
 # the output after an entry at code 0 (the raw offset), at these times after the entry; the
 # sign decision and the first judged sample fall 1 and 2 us after it
 RECOVERY_S = (0.3e-6, 0.6e-6, 1.0e-6, 2.0e-6)
 RECOVERY_DRIVEN_V = 0.3
-ENTRY_FIGURES = ("cmp_high_v", "cmp_low_v", "first_offset_v", "first_early_v", "first_late_v", "second_offset_v",
-                 "second_early_v", "second_late_v", "detector_threshold_v", "zero_offset_v", "fall_time_s",
+HIGH_MARGIN_V = 0.05
+ENTRY_FIGURES = ("first_offset_v", "first_early_v", "first_late_v", "second_offset_v", "second_early_v",
+                 "second_late_v", "detector_threshold_v", "zero_offset_v", "hold_discharge_s",
                  *(f"zero_{index}_v" for index in range(len(RECOVERY_S))))
 SEQUENCER = "v.xdut.xseq"
 
 # the entry is timed at two small positive offsets, which ramp the output up from where the
 # entry left it; the entry's own recovery is over within about half a microsecond
-DECISION_STEP_V = 0.5e-3
-
-# the fall from the high level is timed after a step to about -0.3 mV, between these drops
-FALL_TARGET_V = 0.3e-3
-FALL_AT_S = 200e-9
-FALL_UPPER_V = 0.05
-FALL_LOWER_V = 0.45
 RAMP_EARLY_S = 0.3e-6
 RAMP_LATE_S = 0.6e-6
 
-# the gate falls within a few hundred ns of hold (sink gate, 8 pF, pulled down by the hold device)
-HOLD_DISCHARGE_S = 100e-9
+# each side's dynamics are measured where a search decides: a step of the magnitude from the last code
+# on the far side of zero to the first two on the near side, the first at least NEAR_LEAST_V past zero,
+# timed at the detector. The inner decision is made at a bench offset that sets the raw offset to
+# INNER_STEPS steps, the outer one at the injected offset.
+NEAR_LEAST_V = 0.1e-3
+FAR_LEAST_V = 0.15e-3
+INNER_STEPS = 1.5
+SIDES = {"up": 1, "down": -1}
+SWITCH_AT_S = 100e-9
+EDGE_S = 5e-9
+DECISION_STOP_S = 3.2e-6
 
 
 class BenchError(Exception):
@@ -129,30 +143,29 @@ def step_parameters(steps):
     return values
 
 
-def part_parameters(block):
-    """Filter sections and leakage, and the loaded gain, from the part runs."""
-    frequency = block["filter_frequency_hz"]
-    hm = complex(block["filter_hm_re"], block["filter_hm_im"])
-    hv = complex(block["filter_hv_re"], block["filter_hv_im"])
-    admittance = complex(block["filter_current_re"], block["filter_current_im"])
-    r1, c1, r2, c2 = filter_sections(frequency, hm, hv, admittance)
+def filter_parameters(steps):
+    """Filter sections and leakage from the channel's filter at code 0."""
+    hm = complex(steps["filter_hm_re"], steps["filter_hm_im"])
+    hv = complex(steps["filter_hv_re"], steps["filter_hv_im"])
+    admittance = complex(steps["filter_current_re"], steps["filter_current_im"])
+    r1, c1, r2, c2 = filter_sections(FILTER_HZ, hm, hv, admittance)
 
     # leakage into each node from the offsets it leaves with pwm high
-    leak_vdim = block["filter_vdim_offset_v"] / r2
-    leak_mid = block["filter_mid_offset_v"] / r1 - leak_vdim
+    leak_vdim = steps["filter_vdim_offset_v"] / r2
+    leak_mid = steps["filter_mid_offset_v"] / r1 - leak_vdim
     return {
-        "vref_v": block["filter_ref_v"],
+        "vref_v": steps["filter_ref_v"],
         "filter_r1_ohm": r1, "filter_c1_f": c1, "filter_r2_ohm": r2, "filter_c2_f": c2,
         "filter_leak_mid_a": leak_mid, "filter_leak_vdim_a": leak_vdim,
-        "ea_gain": block["ea_gain"], "hold_discharge_s": HOLD_DISCHARGE_S,
     }
 
 
-def trim_offset(values, code, half):
+def trim_offset(values, code, half, raw="raw_offset_v"):
     """The model's offset at a signed code, with the half cell up (+1), down (-1) or off (0)."""
     side = "down" if code < 0 else "up"
-    offset = values["raw_offset_v"]
+    offset = values[raw]
     offset += sum(values[f"step_{side}{bit}_v"] for bit in range(5) if abs(code) >> bit & 1)
+    offset += values.get(f"{side}_bow_v", 0.0) * (abs(code) / FULL_CODE) ** 3
     if half:
         offset += values["half_up_v" if half > 0 else "half_down_v"]
     return offset
@@ -177,14 +190,35 @@ def entry_settings(values):
     return first[1], second[1]
 
 
-def ramp(entry):
+def decision_codes(values, side, raw):
+    """The far code and the two near codes of a search on one side (signed, half cell off), at a raw
+    offset: the search counts the magnitude up until the offset changes sign."""
+    sign = SIDES[side]
+
+    def offset(magnitude):
+        return trim_offset(values, sign * magnitude, 0, raw)
+
+    if -sign * offset(0) <= 0:
+        raise BenchError(f"{side} decision: the raw offset {values[raw] * 1e3:.4g} mV does not search that side")
+    crossing = next((magnitude for magnitude in range(1, FULL_CODE + 1) if sign * offset(magnitude) > 0), None)
+    if crossing is None:
+        raise BenchError(f"{side} decision: the trim range does not reach {values[raw] * 1e3:.4g} mV")
+    near = crossing if sign * offset(crossing) >= NEAR_LEAST_V else crossing + 1
+    far = crossing - 1 if -sign * offset(crossing - 1) >= FAR_LEAST_V else crossing - 2
+    if far < 0 or near + 1 > FULL_CODE:
+        raise BenchError(f"{side} decision: codes {far} to {near + 1} leave the trim range")
+    return sign * far, sign * near, sign * (near + 1)
+
+
+def ramp(entry, high):
     """Output slew per volt of input and the dead time after the entry, from the difference of
-    the two entries at two times, and the level that the entry leaves, from the slower entry."""
+    the two entries at two times, and the level that the entry leaves, from the slower entry.
+    No sample may reach the output's high level."""
     first, second = entry["first_offset_v"], entry["second_offset_v"]
     if not 0 <= first < second:
         raise BenchError("entry: the two entries are not at rising offsets")
     for name in ("first_early_v", "second_early_v", "first_late_v", "second_late_v"):
-        if entry[name] > entry["cmp_high_v"] - 0.05:
+        if entry[name] > high - HIGH_MARGIN_V:
             raise BenchError(f"entry: {name} reached the output's high level")
     early = entry["second_early_v"] - entry["first_early_v"]
     late = entry["second_late_v"] - entry["first_late_v"]
@@ -196,26 +230,46 @@ def ramp(entry):
     return rate, delay, level
 
 
-def fall_rate(fall_time, offset):
-    """Output slew per volt of input on the way down, from the timed fall at a negative offset."""
-    if offset >= 0 or fall_time <= 0:
-        raise BenchError("fall: no fall at a negative offset")
-    return (FALL_LOWER_V - FALL_UPPER_V) / (fall_time * -offset)
-
-
-def recovery(entry, rate, delay, level):
+def recovery(entry, rate, delay, level, high):
     """The output's own recovery after the entry, apart from the part that the offset drives: the
-    entry at code 0 less rate x offset x time. It is taken where that entry stays clear of the
+    entry at code 0 less rate x offset x time. It is taken where that entry stays below the
     high level and, at a negative offset, where the offset moves it by less than
     RECOVERY_DRIVEN_V, because the low level then cuts it off. Elsewhere the level that the
     ramp leaves is held."""
     offset = entry["zero_offset_v"]
     samples = [entry[f"zero_{index}_v"] for index in range(len(RECOVERY_S))]
     driven = abs(rate * offset * (RECOVERY_S[-1] - delay))
-    clear = max(samples) < entry["cmp_high_v"] - 0.05 and (offset >= 0 or driven < RECOVERY_DRIVEN_V)
+    clear = max(samples) < high - HIGH_MARGIN_V and (offset >= 0 or driven < RECOVERY_DRIVEN_V)
     if not clear:
         return [level] * len(RECOVERY_S)
     return [sample - rate * offset * max(0.0, time - delay) for sample, time in zip(samples, RECOVERY_S)]
+
+
+def decision_fit(level, threshold, own, gain, offsets, times):
+    """Rate per volt of offset and dead time of the model's output, from its crossing of the
+    threshold at two offsets. The model's output waits for the dead time, then leaves the level
+    on one pole around its own recovery: x' = k e - x k / gain, so that the crossing falls at
+    dead time + gain / k x ln((level - own - gain e) / (threshold - own - gain e)). A dead time
+    below zero is taken as zero, with the rate that times the first crossing."""
+    (first, second), (first_time, second_time) = offsets, times
+    if not (first * second > 0 and abs(first) < abs(second)):
+        raise BenchError("decision: the two offsets are not on one side in rising order")
+    if not 0 < second_time < first_time:
+        raise BenchError(f"decision: crossings at {first_time * 1e9:.4g} and {second_time * 1e9:.4g} ns "
+                         "are not faster at the larger offset")
+
+    def log_ratio(offset):
+        ratio = (level - own - gain * offset) / (threshold - own - gain * offset)
+        if ratio <= 1:
+            raise BenchError("decision: the level and the threshold are on one side of the offset's target")
+        return math.log(ratio)
+
+    rate = gain * (log_ratio(first) - log_ratio(second)) / (first_time - second_time)
+    delay = first_time - gain * log_ratio(first) / rate
+    if delay < 0:
+        delay = 0.0
+        rate = gain * log_ratio(first) / first_time
+    return rate, delay
 
 
 def setting_levels(setting, cal=False):
@@ -233,99 +287,163 @@ def setting_lines(setting, vdd, cal=False):
                    for source, on in setting_levels(setting, cal).items())
 
 
-def switch_lines(old, new, vdd, at_s):
-    """alter lines that move the code sources from one setting to another during a transient."""
-    before, after = setting_levels(old, cal=True), setting_levels(new, cal=True)
-    return "".join(f"alter @{SEQUENCER}.{source}[pulse] = [ {vdd if before[source] else 0} {vdd if after[source] else 0}"
-                   f" {at_s:.3g} 5n 5n 20u 40u ]\n" for source in before if before[source] != after[source])
+def switch_lines(old, new, vdd, at_s, cal=True):
+    """alter lines that hold every source of the sequencer's place at one setting and move it to
+    another during a transient; a source keeps its pulse in later runs, so every one is set."""
+    before, after = setting_levels(old, cal), setting_levels(new, cal)
+    return "".join(f"alter @{SEQUENCER}.{source}[pulse] = [ {vdd if before[source] else 0} "
+                   f"{vdd if after[source] else 0} {at_s:.3g} {EDGE_S:.3g} {EDGE_S:.3g} 20u 40u ]\n"
+                   for source in before)
 
 
-def step_control(vdd):
-    """Each trim setting by operating points, then the closed-loop bandwidth at code 0."""
+def measure(name, expression, unit=""):
+    """Lines that print an expression under the name with its unit's suffix."""
+    return f'let {name} = {expression}\necho "{name}{unit} = $&{name}"\n'
+
+
+def step_control(vdd, fingers):
+    """Each trim setting by operating points with the filter's offsets at code 0, the closed-loop
+    bandwidth, the filter's and the amplifier's ac responses, and the raw offset at each injected
+    offset."""
+    offset = "v(xdut.xcore.kh) - v(xdut.xcore.vdim)"
     lines = []
     for label, setting in STEP_SETTINGS.items():
-        lines += [setting_lines(setting, vdd), "op\n",
-                  "let offset = v(xdut.xcore.kh) - v(xdut.xcore.vdim)\n",
-                  f'echo "offset_{label}_v = $&offset"\n']
-    lines += [setting_lines((0, 0), vdd), "op\n",
-              "let gate_v = v(xdut.gate)\n",
-              'echo "gate_v = $&gate_v"\n',
+        lines += [setting_lines(setting, vdd), "op\n", measure(f"offset_{label}", offset, "_v")]
+        if setting == (0, 0):
+            lines += [measure("gate", "v(xdut.gate)", "_v"),
+                      measure("filter_ref", "v(vref) - v(vrefn)", "_v"),
+                      measure("filter_mid_offset", "v(xdut.xcore.xd2v.mid) - v(vref)", "_v"),
+                      measure("filter_vdim_offset", "v(xdut.xcore.vdim) - v(xdut.xcore.xd2v.mid)", "_v")]
+    lines += [setting_lines((0, 0), vdd),
               # closed-loop bandwidth from the rise time of kh after one trim step
-              f"alter @{SEQUENCER}.vmag0[pulse] = [ 0 {vdd} 100n 5n 5n 10u 20u ]\n",
-              "tran 2n 1.6u 0 2n\n",
+              f"alter @{SEQUENCER}.vmag0[pulse] = [ 0 {vdd} 100n {EDGE_S:.3g} {EDGE_S:.3g} 10u 20u ]\n",
+              "tran 5n 1.6u 0 5n\n",
               "meas tran kh_start find v(xdut.xcore.kh) at=90n\n",
               "meas tran kh_end avg v(xdut.xcore.kh) from=1.4u to=1.6u\n",
               "let kh_low = kh_start + 0.1 * (kh_end - kh_start)\n",
               "let kh_high = kh_start + 0.9 * (kh_end - kh_start)\n",
               "meas tran rise_low when v(xdut.xcore.kh)=$&kh_low rise=1\n",
               "meas tran rise_high when v(xdut.xcore.kh)=$&kh_high rise=1\n",
-              "let loop_bandwidth_hz = 0.35 / (rise_high - rise_low)\n",
-              'echo "loop_bandwidth_hz = $&loop_bandwidth_hz"\n',
-              f"alter @{SEQUENCER}.vmag0[pulse] = [ 0 0 100n 5n 5n 10u 20u ]\n"]
+              measure("loop_bandwidth", "0.35 / (rise_high - rise_low)", "_hz"),
+              f"alter @{SEQUENCER}.vmag0[pulse] = [ 0 0 100n {EDGE_S:.3g} {EDGE_S:.3g} 10u 20u ]\n",
+              # filter sections: both nodes and the reference's current
+              "alter @vrefsrc[acmag] = 1\n",
+              f"ac lin 1 {FILTER_HZ} {FILTER_HZ}\n",
+              "let reference = v(vref) - v(vrefn)\n",
+              "let hm = (v(xdut.xcore.xd2v.mid) - v(vrefn)) / reference\n",
+              "let hv = (v(xdut.xcore.vdim) - v(vrefn)) / reference\n",
+              "let current = -i(vrefsrc) / reference\n",
+              measure("filter_hm_re", "real(hm)", ""), measure("filter_hm_im", "imag(hm)", ""),
+              measure("filter_hv_re", "real(hv)", ""), measure("filter_hv_im", "imag(hv)", ""),
+              measure("filter_current_re", "real(current)", ""),
+              measure("filter_current_im", "imag(current)", ""),
+              "alter @vrefsrc[acmag] = 0\n",
+              gain_lines()]
+    # raw offsets with the bench offset on the input pair, which is then taken off again
+    applied = 0.0
+    for name, vos in INJECTED.items():
+        lines += [offset_lines(fingers, vos - applied), "op\n", measure(f"raw_offset_{name}", offset, "_v")]
+        applied = vos
+    lines.append(offset_lines(fingers, -applied))
     return "".join(lines)
+
+
+def gain_lines(name="ea_gain"):
+    """The amplifier's loaded gain at GAIN_HZ, driven at the sink gate through the probe at the joint."""
+    return ("alter @v.xdut.vjoint[acmag] = 1\n"
+            f"ac lin 1 {GAIN_HZ} {GAIN_HZ}\n"
+            + measure(name, "mag(v(xdut.out) / (v(xdut.xcore.kh) - v(xdut.xcore.vdim)))", "")
+            + "alter @v.xdut.vjoint[acmag] = 0\n")
 
 
 def entry_control(values, vdd):
-    """The output's levels in calibration at a step either way, then two timed entries from
-    regulation, the second long enough for the detector to flip."""
+    """Three timed entries from regulation at code 0: at the raw offset, with the sense voltage's
+    fall while hold pulls the sink gate down, and at the two least settings above zero, the second
+    long enough for the detector to flip."""
     first, second = entry_settings(values)
-    lines = []
-    for name, target in (("cmp_high_v", DECISION_STEP_V), ("cmp_low_v", -DECISION_STEP_V)):
-        lines += [setting_lines(settings_near(values, target)[0], vdd, cal=True), "op\n",
-                  f"let level = v(xdut.xcore.xreg.cmp)\n", f'echo "{name} = $&level"\n']
-    lines += [setting_lines((0, 0), vdd), "op\n",
-              "let offset = v(xdut.xcore.kh) - v(xdut.xcore.vdim)\n",
-              'echo "zero_offset_v = $&offset"\n',
-              f"alter @{SEQUENCER}.vcal[pulse] = [ 0 {vdd} 100n 5n 5n 10u 20u ]\n",
-              f"alter @{SEQUENCER}.vhold[pulse] = [ 0 {vdd} 100n 5n 5n 10u 20u ]\n",
-              f"tran 2n {RECOVERY_S[-1] + 0.2e-6:.3g} 0 2n\n",
-              f"meas tran entry_at when v(xdut.xcore.xreg.cal)={vdd / 2} rise=1\n"]
+    offset = "v(xdut.xcore.kh) - v(xdut.xcore.vdim)"
+    lines = [setting_lines((0, 0), vdd), "op\n", measure("zero_offset", offset, "_v"),
+             f"alter @{SEQUENCER}.vcal[pulse] = [ 0 {vdd} 100n 5n 5n 10u 20u ]\n",
+             f"alter @{SEQUENCER}.vhold[pulse] = [ 0 {vdd} 100n 5n 5n 10u 20u ]\n",
+             f"tran 5n {RECOVERY_S[-1] + 0.2e-6:.3g} 0 5n\n",
+             f"meas tran entry_at when v(xdut.xcore.xreg.cal)={vdd / 2} rise=1\n",
+             f"meas tran hold_at when v(xdut.xcore.xreg.hold)={vdd / 2} rise=1\n",
+             "let sense = v(xdut.xcore.kh) - v(vrefn)\n",
+             "meas tran sense_start find sense at=90n\n",
+             "let sense_end = sense_start * exp(-1)\n",
+             "meas tran sense_fall when sense=$&sense_end fall=1 td=90n\n",
+             measure("hold_discharge", "sense_fall - hold_at", "_s")]
     for index, time in enumerate(RECOVERY_S):
         lines += [f"let sample_at = entry_at + {time}\n",
-                  "meas tran sample find v(xdut.xcore.xreg.cmp) at=$&sample_at\n",
-                  f'echo "zero_{index}_v = $&sample"\n']
+                  f"meas tran zero_{index} find v(xdut.xcore.xreg.cmp) at=$&sample_at\n",
+                  f'echo "zero_{index}_v = $&zero_{index}"\n']
     for name, setting, stop in (("first", first, 0.8e-6), ("second", second, 1.6e-6)):
-        lines += [setting_lines(setting, vdd), "op\n",
-                  "let offset = v(xdut.xcore.kh) - v(xdut.xcore.vdim)\n",
-                  f'echo "{name}_offset_v = $&offset"\n',
+        lines += [setting_lines(setting, vdd), "op\n", measure(f"{name}_offset", offset, "_v"),
                   f"alter @{SEQUENCER}.vcal[pulse] = [ 0 {vdd} 100n 5n 5n 10u 20u ]\n",
                   f"alter @{SEQUENCER}.vhold[pulse] = [ 0 {vdd} 100n 5n 5n 10u 20u ]\n",
-                  f"tran 2n {stop:.3g} 0 2n\n",
-                  f"meas tran entry_at when v(xdut.xcore.xreg.cal)={vdd / 2} rise=1\n",
-                  f"let early_at = entry_at + {RAMP_EARLY_S}\n",
-                  f"let late_at = entry_at + {RAMP_LATE_S}\n",
-                  "meas tran early find v(xdut.xcore.xreg.cmp) at=$&early_at\n",
-                  "meas tran late find v(xdut.xcore.xreg.cmp) at=$&late_at\n",
-                  f'echo "{name}_early_v = $&early"\n',
-                  f'echo "{name}_late_v = $&late"\n']
+                  f"tran 5n {stop:.3g} 0 5n\n",
+                  f"meas tran {name}_entry_at when v(xdut.xcore.xreg.cal)={vdd / 2} rise=1\n",
+                  f"let early_at = {name}_entry_at + {RAMP_EARLY_S}\n",
+                  f"let late_at = {name}_entry_at + {RAMP_LATE_S}\n",
+                  f"meas tran {name}_early find v(xdut.xcore.xreg.cmp) at=$&early_at\n",
+                  f"meas tran {name}_late find v(xdut.xcore.xreg.cmp) at=$&late_at\n",
+                  f'echo "{name}_early_v = $&{name}_early"\n',
+                  f'echo "{name}_late_v = $&{name}_late"\n']
     # the entry kicks the output below the threshold, so the detector's fall after the kick
     # marks the output crossing it on its way up
-    lines += ["let kick_over = entry_at + 200n\n",
+    lines += ["let kick_over = second_entry_at + 200n\n",
               f"meas tran flip_at when v(xdut.det)={vdd / 2} fall=1 td=$&kick_over\n",
               "meas tran threshold find v(xdut.xcore.xreg.cmp) at=$&flip_at\n",
               'echo "detector_threshold_v = $&threshold"\n']
-
-    # the output's fall from its high level after a step to a small negative offset, last,
-    # because the code sources keep their pulses
-    high, fall = settings_near(values, DECISION_STEP_V)[0], settings_near(values, -FALL_TARGET_V)[0]
-    lines += [setting_lines(high, vdd, cal=True),
-              f"alter @{SEQUENCER}.vcal[pulse] = [ {vdd} {vdd} 0 5n 5n 10u 20u ]\n",
-              f"alter @{SEQUENCER}.vhold[pulse] = [ {vdd} {vdd} 0 5n 5n 10u 20u ]\n",
-              switch_lines(high, fall, vdd, FALL_AT_S),
-              "tran 2n 3u 0 2n\n",
-              "meas tran fall_start find v(xdut.xcore.xreg.cmp) at=150n\n",
-              f"let fall_upper = fall_start - {FALL_UPPER_V}\n",
-              f"let fall_lower = fall_start - {FALL_LOWER_V}\n",
-              "meas tran fall_upper_at when v(xdut.xcore.xreg.cmp)=$&fall_upper fall=1\n",
-              "meas tran fall_lower_at when v(xdut.xcore.xreg.cmp)=$&fall_lower fall=1\n",
-              "let fall_time = fall_lower_at - fall_upper_at\n",
-              'echo "fall_time_s = $&fall_time"\n']
     return "".join(lines)
 
 
-def channel_deck(header, netlist, title, control):
-    """The whole channel with sources in the sequencer's place, and a control block."""
+def decision_names(name):
+    return (f"{name}_level_v", f"{name}_first_s", f"{name}_second_s", f"{name}_check_offset_v",
+            *((f"{name}_gain",) if name.endswith("outer") else ()))
+
+
+def decision_control(name, side, values, raw, vos_change, fingers, vdd):
+    """One side's decision at a bench offset: the offset at the first near code, and for the outer
+    decision the loaded gain there, then two steps from the far code's level in calibration to the
+    two near codes, each timed from the step to the detector's flip."""
+    far, first, second = decision_codes(values, side, raw)
+    offset = "v(xdut.xcore.kh) - v(xdut.xcore.vdim)"
+    flip = "fall" if SIDES[side] > 0 else "rise"
+    lines = [offset_lines(fingers, vos_change), setting_lines((first, 0), vdd),
+             switch_lines((first, 0), (first, 0), vdd, 0, cal=False), "op\n",
+             measure(f"{name}_check_offset", offset, "_v")]
+    if name.endswith("outer"):
+        lines.append(gain_lines(f"{name}_gain"))
+    for index, near in enumerate((first, second)):
+        label = f"{name}_{('first', 'second')[index]}"
+        lines += [switch_lines((far, 0), (near, 0), vdd, SWITCH_AT_S),
+                  f"tran 100n {DECISION_STOP_S:.3g} 0 100n\n",
+                  f"meas tran {label}_flip when v(xdut.det)={vdd / 2} {flip}=last "
+                  f"td={SWITCH_AT_S + EDGE_S:.3g}\n",
+                  measure(label, f"{label}_flip - {SWITCH_AT_S + EDGE_S / 2:.4g}", "_s")]
+        if index == 0:
+            lines.append(f"meas tran {name}_level find v(xdut.xcore.xreg.cmp) at=0\n"
+                         f'echo "{name}_level_v = $&{name}_level"\n')
+    return "".join(lines), (far, first, second)
+
+
+def channel_deck(header, netlist, folder, title, control, saves):
+    """The whole channel with sources in the sequencer's place and a probe at the amplifier's joint
+    to the sink gate, and a control block."""
+    top = (ROOT / "spice/warlume.spice").read_text()
+    joined = "xcore vdd vss pgnd cath vref vrefn pwm atest tst gate gate\n"
+    if top.count(joined) != 1 or top.count(".ends warlume\n") != 1:
+        raise BenchError("spice/warlume.spice no longer joins the amplifier's output to the sink gate in one line")
+    # a source adds no mismatch draw, so the split netlist keeps the channel's part
+    top = top.replace(joined, "xcore vdd vss pgnd cath vref vrefn pwm atest tst out gate\n")
+    top = top.replace(".ends warlume\n", "vjoint gate out dc 0 ac 0\n.ends warlume\n")
+    (folder / "warlume_joint.spice").write_text(top)
     body = (ROOT / "benches/model_channel.inc").read_text().replace("$ROOT", str(ROOT))
+    plain = f".include {ROOT}/spice/warlume.spice\n"
+    if body.count(plain) != 1:
+        raise BenchError("benches/model_channel.inc no longer includes spice/warlume.spice in one line")
+    body = body.replace(plain, f".include {folder / 'warlume_joint.spice'}\n")
     return f"""* {title}
 .include {header}
 .include {netlist}
@@ -333,35 +451,45 @@ def channel_deck(header, netlist, title, control):
 {body}
 .control
 set num_threads=1
-save all
+save {' '.join(saves)}
 {control}.endc
 .end
 """
 
 
-def part_deck(header, netlist):
-    return f"""* channel model: part runs
-.include {header}
-.include {netlist}
-.include {CELLS}
-.include {ROOT}/spice/warlume.spice
-.param code = 0
-.param vdim_volts = 0.2
-.param r_led = 5
-.include {ROOT}/benches/regulator_rig.inc
-.include {ROOT}/benches/model_parts.inc
-{(ROOT / "benches/model_parts.ctl").read_text()}.end
-"""
+# the transistor calibration read earlier than the cal bench reads it: the residual once done has
+# risen at the slowest corner, then the forced code; each line with its count in benches/cal.sp
+CAL_TRAN = "tran 50n 92u 0 100n\n"
+CAL_TIMES = (
+    (CAL_TRAN, "tran 50n 68u 0 100n\n", 1),
+    (".param t_test = 72u\n", ".param t_test = 59u\n", 1),
+    ("from=66u to=71u\n", "from=55u to=58u\n", 3),
+    ("from=87u to=92u\n", "from=65u to=68u\n", 2),
+    ("let t_read = 71u\n", "let t_read = 58u\n", 1),
+)
 
 
-def cal_deck(header, netlist, forced=FORCED_CODE):
-    """benches/cal.sp on the netlists of this corner and seed, with its forced code set to a full-scale one."""
+def replace_once(text, old, new, count=1):
+    if text.count(old) != count:
+        raise BenchError(f"benches/cal.sp no longer holds {old.strip()!r} {count} times")
+    return text.replace(old, new)
+
+
+def cal_deck(header, netlist, forced=FULL_CODE, offset_text=""):
+    """benches/cal.sp on the netlists of this corner and seed, read earlier, with its forced code
+    set and the bench offset's lines before its transient."""
     text = (ROOT / "benches/cal.sp").read_text().replace("$ROOT", str(ROOT))
     plain = ".param code_force5 = 0 code_force4 = 0 code_force3 = 0 code_force2 = 0 code_force1 = 0 code_force0 = 0"
-    if text.count(plain) != 1:
-        raise BenchError("benches/cal.sp no longer sets its forced code in one line")
     bits = [int(forced < 0)] + [abs(forced) >> bit & 1 for bit in range(4, -1, -1)]
-    text = text.replace(plain, ".param " + " ".join(f"code_force{5 - index} = {bit}" for index, bit in enumerate(bits)))
+    text = replace_once(text, plain,
+                        ".param " + " ".join(f"code_force{5 - index} = {bit}" for index, bit in enumerate(bits)))
+    text = replace_once(text, CAL_TRAN, offset_text + CAL_TRAN)
+    for old, new, count in CAL_TIMES:
+        text = replace_once(text, old, new, count)
+    # the wave file is the cal bench's, not needed here
+    text, removed = re.subn(r"\.control\n\* data file for the documents.*?\.endc\n", "", text, flags=re.S)
+    if removed != 1:
+        raise BenchError("benches/cal.sp no longer writes its wave file in one control block")
     body = text.splitlines()
     return "\n".join([body[0], f".include {header}", f".include {netlist}", f".include {CELLS}", *body[1:]]) + "\n"
 
@@ -383,15 +511,24 @@ def check_reach(low_mv, high_mv):
         raise BenchError(f"sweep: the trim range reaches only {low_mv:.3g} to {high_mv:.3g} mV")
 
 
-def run_model(folder, parameter_file, mode, *arguments):
+def worst(agreements):
+    """The largest figure and the offset it belongs to."""
+    if not agreements:
+        raise BenchError("no agreement to judge")
+    name = max(agreements, key=lambda key: agreements[key])
+    return name, agreements[name]
+
+
+def run_model(folder, parameter_file, mode, *arguments, log_name=None):
     if not MODEL.is_file():
         raise BenchError(f"{MODEL.relative_to(ROOT)} is missing (make model)")
     done = subprocess.run(["vvp", "-n", str(MODEL), f"+params={parameter_file}", f"+mode={mode}", *arguments],
                           cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (folder / f"model_{mode}.log").write_text(log)
+    log_name = log_name or f"model_{mode}"
+    (folder / f"{log_name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"^(error|fatal)|FATAL", log, re.I | re.M):
-        raise BenchError(f"the model failed, see model_{mode}.log")
+        raise BenchError(f"the model failed, see {log_name}.log")
     return log
 
 
@@ -399,27 +536,115 @@ def write_parameters(path, values):
     path.write_text("".join(f"{name} {value:.9e}\n" for name, value in values.items()))
 
 
-def model_parameters(folder, header, netlist, vdd):
-    """Every parameter of the model, from the part runs and the two channel runs."""
-    values = part_parameters(figures(spice(folder, "model_parts", part_deck(header, netlist)), PART_FIGURES))
+def raw_slope(values):
+    """The raw offset's change per volt of bench offset, between the two injected offsets."""
+    slope = (values["raw_offset_plus13_v"] - values["raw_offset_minus13_v"]) / (INJECTED["plus13"] - INJECTED["minus13"])
+    if slope <= 0:
+        raise BenchError("the bench offset does not move the raw offset")
+    return slope
 
-    steps = figures(spice(folder, "model_steps", channel_deck(header, netlist, "channel model: trim steps",
-                                                             step_control(vdd))), STEP_FIGURES)
+
+def inner_offset(values, side):
+    """The bench offset that moves the raw offset to INNER_STEPS steps on the far side of a search on
+    that side."""
+    step = values["step_up0_v"] if side == "up" else -values["step_down0_v"]
+    return (-SIDES[side] * INNER_STEPS * step - values["raw_offset_v"]) / raw_slope(values)
+
+
+def pair_fingers(netlist):
+    """The input pair's inp-side fingers, which take the bench offset."""
+    text = pathlib.Path(netlist).read_text()
+    fingers = input_fingers(text, "inp")
+    if not fingers or len(fingers) != len(input_fingers(text, "ing")):
+        raise BenchError("warlume_ea: the input pair's fingers are not found on both sides")
+    return fingers
+
+
+def decision_offsets(values):
+    """Each decision's side, the name of its raw offset and its bench offset: the inner ones at a
+    small bench offset, whose raw offset is estimated here and measured in the run, the outer ones at
+    the injected offset."""
+    decisions = {}
+    for side, injected in (("up", "minus13"), ("down", "plus13")):
+        vos = inner_offset(values, side)
+        values[f"raw_offset_{side}_inner_v"] = values["raw_offset_v"] + vos * raw_slope(values)
+        decisions[f"{side}_inner"] = (side, f"raw_offset_{side}_inner_v", vos)
+        decisions[f"{side}_outer"] = (side, f"raw_offset_{injected}_v", INJECTED[injected])
+    return decisions
+
+
+def model_parameters(folder, header, netlist, vdd, fingers):
+    """Every parameter of the model, from the two channel runs."""
+    steps = figures(spice(folder, "model_steps", channel_deck(header, netlist, folder, "channel model: trim steps",
+                                                             step_control(vdd, fingers), STEP_SAVES)),
+                    STEP_FIGURES)
+    values = filter_parameters(steps)
     values.update(step_parameters(steps))
-    values["gate_v"] = steps["gate_v"]
-    values["loop_bandwidth_hz"] = steps["loop_bandwidth_hz"]
+    for name in ("gate_v", "loop_bandwidth_hz", "ea_gain", *(f"raw_offset_{name}_v" for name in INJECTED)):
+        values[name] = steps[name]
 
-    entry = figures(spice(folder, "model_entry", channel_deck(header, netlist, "channel model: calibration entry",
-                                                             entry_control(values, vdd))), ENTRY_FIGURES)
-    values["integration_rate"], values["entry_delay_s"], values["entry_level_v"] = ramp(entry)
+    decisions = decision_offsets(values)
+    control, applied, codes = [entry_control(values, vdd)], 0.0, {}
+    for name, (side, raw, vos) in decisions.items():
+        lines, codes[name] = decision_control(name, side, values, raw, vos - applied, fingers, vdd)
+        control.append(lines)
+        applied = vos
+    names = [*ENTRY_FIGURES, *(figure for name in decisions for figure in decision_names(name))]
+    entry = figures(spice(folder, "model_entry", channel_deck(header, netlist, folder, "channel model: calibration",
+                                                             "".join(control), ENTRY_SAVES)), names)
+
+    # the high level near code 0 bounds the entries
+    high = entry["down_inner_level_v"]
+    values["integration_rate"], values["entry_delay_s"], values["entry_level_v"] = ramp(entry, high)
     for index, level in enumerate(recovery(entry, values["integration_rate"], values["entry_delay_s"],
-                                           values["entry_level_v"])):
+                                           values["entry_level_v"], high)):
         values[f"recovery{index}_v"] = level
         values[f"recovery{index}_s"] = RECOVERY_S[index]
-    for name in ("cmp_high_v", "cmp_low_v", "detector_threshold_v"):
-        values[name] = entry[name]
-    values["fall_rate"] = fall_rate(entry["fall_time_s"], trim_offset(values, *settings_near(values, -FALL_TARGET_V)[0]))
+    values["detector_threshold_v"] = entry["detector_threshold_v"]
+    values["hold_discharge_s"] = entry["hold_discharge_s"]
+    own = values[f"recovery{len(RECOVERY_S) - 1}_v"]
+
+    # the model's offset at each first near code is made the one measured there: the outer decisions
+    # give each side's bow, and the inner ones their raw offsets
+    for side in SIDES:
+        name = f"{side}_outer"
+        first = codes[name][1]
+        bowless = trim_offset({**values, f"{side}_bow_v": 0.0}, first, 0, decisions[name][1])
+        values[f"{side}_bow_v"] = (entry[f"{name}_check_offset_v"] - bowless) / (abs(first) / FULL_CODE) ** 3
+        values[f"{side}_outer_gain"] = entry[f"{name}_gain"]
+    for side in SIDES:
+        name = f"{side}_inner"
+        raw = decisions[name][1]
+        values[raw] += entry[f"{name}_check_offset_v"] - trim_offset(values, codes[name][1], 0, raw)
+
+    for name, (side, raw, _) in decisions.items():
+        _, first, second = codes[name]
+        gain = values["ea_gain"] + (values[f"{side}_outer_gain"] - values["ea_gain"]) * abs(first) / abs(
+            codes[f"{side}_outer"][1])
+        offsets = (trim_offset(values, first, 0, raw), trim_offset(values, second, 0, raw))
+        rate, delay = decision_fit(entry[f"{name}_level_v"], values["detector_threshold_v"], own, gain, offsets,
+                                   (entry[f"{name}_first_s"], entry[f"{name}_second_s"]))
+        values[f"{name}_code"] = abs(first)
+        values[f"{name}_level_v"] = entry[f"{name}_level_v"]
+        values[f"{name}_rate"] = rate
+        values[f"{name}_delay_s"] = delay
     return values
+
+
+def calibrations(folder, header, netlist, parameter_file, fingers):
+    """The model's and the transistors' calibrations at the seed's own offset and at each injected
+    one, each with its forced code."""
+    results = {}
+    for name, forced in FORCED_CODES.items():
+        raw = "raw_offset_v" if name == "own" else f"raw_offset_{name}_v"
+        offset_text = "" if name == "own" else offset_lines(fingers, INJECTED[name])
+        model = figures(run_model(folder, parameter_file, "cal", f"+forced={forced}", f"+raw={raw}",
+                                  log_name=f"model_cal_{name}"),
+                        ("residual_mv", "code", "forced_offset_mv"))
+        transistor = figures(spice(folder, f"cal_{name}", cal_deck(header, netlist, forced, offset_text)),
+                             ("residual_signed_mv", "code", "raw_offset_mv"))
+        results[name] = (model, transistor)
+    return results
 
 
 def main(mode):
@@ -428,7 +653,8 @@ def main(mode):
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    values = model_parameters(folder, header, netlist, vdd)
+    fingers = pair_fingers(netlist)
+    values = model_parameters(folder, header, netlist, vdd, fingers)
     parameter_file = folder / "model_parameters.txt"
     write_parameters(parameter_file, values)
     for name, value in values.items():
@@ -436,20 +662,24 @@ def main(mode):
     if mode == "block":
         return 0
 
-    model = figures(run_model(folder, parameter_file, "cal", f"+forced={FORCED_CODE}"),
-                    ("residual_mv", "code", "cal_time_us", "forced_offset_mv"))
-    transistor = figures(spice(folder, "cal", cal_deck(header, netlist)),
-                         ("residual_signed_mv", "code", "raw_offset_mv"))
-    print(f"model_residual_mv = {model['residual_mv']:.6g}")
-    print(f"transistor_residual_mv = {transistor['residual_signed_mv']:.6g}")
-    # the cal bench reads its forced code's offset under the name raw_offset_mv
-    print(f"model_forced_offset_mv = {model['forced_offset_mv']:.6g}")
-    print(f"transistor_forced_offset_mv = {transistor['raw_offset_mv']:.6g}")
-    print(f"forced_agreement_mv = {abs(model['forced_offset_mv'] - transistor['raw_offset_mv']):.6g}")
-    print(f"model_code = {model['code']:.0f}")
-    print(f"transistor_code = {transistor['code']:.0f}")
-    print(f"code_difference = {abs(model['code'] - transistor['code']):.0f}")
-    print(f"offset_agreement_mv = {abs(model['residual_mv'] - transistor['residual_signed_mv']):.6g}")
+    residuals, codes, forced = {}, {}, {}
+    for name, (model, transistor) in calibrations(folder, header, netlist, parameter_file, fingers).items():
+        suffix = "" if name == "own" else f"_{name}"
+        print(f"model_residual_mv{suffix} = {model['residual_mv']:.6g}")
+        print(f"transistor_residual_mv{suffix} = {transistor['residual_signed_mv']:.6g}")
+        print(f"model_code{suffix} = {model['code']:.0f}")
+        print(f"transistor_code{suffix} = {transistor['code']:.0f}")
+        # the cal bench reads its forced code's offset under the name raw_offset_mv
+        print(f"model_forced_offset_mv{suffix} = {model['forced_offset_mv']:.6g}")
+        print(f"transistor_forced_offset_mv{suffix} = {transistor['raw_offset_mv']:.6g}")
+        residuals[name] = abs(model["residual_mv"] - transistor["residual_signed_mv"])
+        codes[name] = abs(model["code"] - transistor["code"])
+        forced[name] = abs(model["forced_offset_mv"] - transistor["raw_offset_mv"])
+        print(f"offset_agreement_{name}_mv = {residuals[name]:.6g}")
+        print(f"forced_agreement_{name}_mv = {forced[name]:.6g}")
+    print(f"code_difference = {worst(codes)[1]:.0f}")
+    print(f"offset_agreement_mv = {worst(residuals)[1]:.6g}")
+    print(f"forced_agreement_mv = {worst(forced)[1]:.6g}")
 
     sweep = figures(run_model(folder, parameter_file, "sweep", f"+points={SWEEP_POINTS}"),
                     ("residual_mv", "worst_raw_offset_mv", "sweep_low_mv", "sweep_high_mv"))

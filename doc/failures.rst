@@ -286,3 +286,33 @@ Offset sweep that could not fail
    The model's sweep spans the trim range that the measured steps give. A dead or shrunken DAC
    would have shrunk the sweep with it and passed model_sweep_residual over a few points. The
    model bench now fails a run whose sweep reaches less than 14 mV on either side.
+
+Fall timed through a change of sign
+   The model's fall rate was timed after a step from the setting nearest +0.5 mV to the one
+   nearest −0.3 mV. At tt that step moved a set unit from one side of the DAC to the other,
+   which kicked cmp down by 0.27 V with a 2 ns step limit and by 0.33 V with 1 ns, and the
+   timed fall gave 6.9e9 per volt where the output's slope after the kick gave 3.5e9. A search
+   never turns pol with a unit on. Each side's decision is now a step of the magnitude within
+   the side, as the search makes it.
+
+Rates near code 0 at the injected offsets
+   With 13 mV added to the input pair's thresholds the search decides near code 23, where the
+   DAC takes most of the folding current. At tt the output rose at 4.5e9 and fell at 5.1e9 per
+   volt there, against 3.4e9 and 3.5e9 near code 0, and the gain at the sink gate was 1.47e5 and
+   1.49e5 against 1.15e5. The model now takes the rate, dead time, level and gain along the code
+   through values measured near code 2 and at the injected offsets' own decision.
+
+Entry's dip held at the low level
+   With the low level measured where the search decides, it stood 28 mV above the dip of the
+   entry's own recovery at tt, sample 1. The model stopped the output at that level while a
+   +0.05 mV raw offset drove it up, which added the 28 mV to the driven part, and it held code 0
+   where the transistors held 1. At ss_cold, sample 2, the same stop moved the sign decision and
+   the model held −1 against 0. The driven part is now stopped only while it drives the output
+   outwards, and only as far as the recovery allows.
+
+Model parameters from other runs
+   ea_gain came from a deck with the regulator alone, which draws other mismatch: at tt,
+   sample 1, it read 1.36e5 where the channel's own netlist gives 8.2e4. The hold discharge was
+   a typed 100 ns, where the sense voltage falls to 1/e in 2 ns once hold rises at tt. Both,
+   and the filter with the amplifier input's leakage on vdim, now come from the channel's
+   netlist.

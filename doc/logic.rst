@@ -13,12 +13,15 @@ Expected results
 ----------------
 
 The testbench reads the parameter file itself and derives every expected value from it. It does
-not take them from the sequencer.
+not take them from the sequencer. The offset of a code and the output's level, rate, dead time
+and gain at a code come from the amplifier model's own functions (trim_at, low_level_at,
+high_level_at, rate_at, delay_ns_at and gain_at), so the expectations follow the model's
+equations.
 
 - pol is the sign decision that the model's output makes at the sign edge, 1 us after cal rises.
   The output is the entry's recovery plus the offset's integral on one pole
-  (gain, integration_rate, entry_delay_s), held between cmp_low_v and cmp_high_v. pol is 1 when
-  that output stands above detector_threshold_v.
+  (the gain at code 0, integration_rate, entry_delay_s), held between the levels at code 0. pol is
+  1 when that output stands above detector_threshold_v.
 - The held code is the first code, counted up on the side that pol selects, at which the raw
   offset plus the DAC's steps has the other sign. If no code up to 31 has, the code is 31.
 - hpol is against pol when a code flipped and equal to pol when none did. The half cell is set
@@ -29,7 +32,8 @@ A raw offset that flips at code k is placed a fraction of the step from code k �
 code k − 1, so that the offset at code k − 1 keeps the raw's sign and the offset at code k has the
 other. Each case first checks its own set-up from the parameters. The sign decision must lie more
 than 150 ns from the sign edge, and the output at the flipping code must cross the detector's
-threshold within 850 ns of that code being applied, starting from the far rail. This set-up check
+threshold within 850 ns of that code being applied, starting from that code's level on the far
+side after its dead time. This set-up check
 fails if the parameters change so much that a case no longer hits its intended code with that
 margin.
 

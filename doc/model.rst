@@ -25,12 +25,16 @@ Blocks
        in the result.
    * - warlume_ea_model.sv
      - Input-referred offset e = raw + the steps of the set magnitude bits on the side that pol
-       selects + the half cell's step on the side that hpol selects. In regulation kh settles at
-       vdim + e. In calibration the output (cmp) is the recovery r(t) that the entry leaves,
-       sampled in the block runs, plus a part x driven by the offset once the entry's dead time
-       is over, dx/dt = k e - x k / A, held between the output's levels at one step either side.
-       k is the rate measured upwards after the entry where e is above zero, and downwards from
-       the high level where it is below. The detector's threshold decides cmp.
+       selects + the half cell's step on the side that hpol selects + that side's bow at full
+       scale times (magnitude / 31)^3. In regulation kh settles at vdim + e. In calibration the
+       output (cmp) is the recovery r(t) that the entry leaves, sampled in the block runs, plus a
+       part x driven by the offset on one pole, x' = k e − x k / A. x waits for the entry's dead
+       time after the entry and for a dead time after each change of the trim setting. Driven
+       outwards, x stops where the output meets the present code's level on that side. At code 0
+       and e above zero, k is the rate measured after the entry. Elsewhere k, the dead time, the
+       gain A and the level are taken along the magnitude on the straight line through the values
+       measured at two codes of the side (below). The detector's threshold decides cmp. raw is
+       the parameter that +raw= names, raw_offset_v unless one is given.
    * - warlume_loop_model.sv
      - Sense voltage kh - kl: a first-order approach to vdim + e at the loop's closed-loop
        bandwidth, and a discharge to zero while hold is high.
@@ -44,11 +48,13 @@ Blocks
 Parameters and the block runs that give them
 --------------------------------------------
 
-The model bench runs three decks at the corner and seed of its run, then the model. The trim
-steps and the calibration entry are run on the whole channel's netlist, with sources in the
-sequencer's place (benches/model_sequencer.spice), because the kit draws mismatch in the order of
-the instances, and a deck with the regulator alone draws another part (doc/failures.rst, "Model
-block runs drew another part").
+Every parameter comes from two decks on the whole channel's netlist at the corner and seed of the
+run, with sources in the sequencer's place (benches/model_sequencer.spice), because the kit draws
+mismatch in the order of the instances and a deck with other instances draws another part
+(doc/failures.rst, "Model block runs drew another part"). The decks split the top level's joint
+between the amplifier's output and the sink gate with a 0 V source, which draws no mismatch. The
+bench offset vos is added to the threshold of every inp-side finger of the input pair (the range
+bench's input_fingers and offset_lines), so it acts in calibration and regulation alike.
 
 .. list-table::
    :header-rows: 1
@@ -57,39 +63,79 @@ block runs drew another part").
    * - parameter
      - block run
    * - raw_offset_v, step_up0_v to step_up4_v, step_down0_v to step_down4_v, half_up_v, half_down_v
-     - Channel, operating points at code 0, at each bit alone on each side and at the half cell on
-       each side, kh - vdim with vdim at 200 mV and pwm high. A step is the change from code 0.
+     - Operating points at code 0, at each bit alone on each side and at the half cell on each
+       side, kh − vdim with vdim at 200 mV and pwm high. A step is the change from code 0.
+   * - raw_offset_minus13_v, raw_offset_plus13_v
+     - Operating points at code 0 with vos at −13 and +13 mV.
    * - gate_v, loop_bandwidth_hz
-     - Channel, the sink gate at code 0, and 0.35 over the 10 to 90 % rise time of kh after one
-       trim step.
-   * - integration_rate, entry_delay_s, entry_level_v
-     - Channel, two calibration entries from regulation at the two least offsets at or above
-       zero. The difference of the two outputs at 0.3 and 0.6 us after the entry gives the rate
-       k and the dead time, and the slower entry gives the level the entry leaves.
-   * - recovery0_v to recovery3_v
-     - Channel, an entry at code 0, the output at 0.3, 0.6, 1 and 2 us after it, less k e t.
-       The sign decision and the first judged sample fall 1 and 2 us after the entry. Where the
-       raw offset moves this entry by more than 0.3 V, the level that the entry leaves is held.
-   * - fall_rate
-     - Channel, in calibration at the high level (an offset of about 0.5 mV), a step of the code
-       to about -0.3 mV, and the output's fall from 0.05 to 0.45 V below its start.
-   * - cmp_high_v, cmp_low_v, detector_threshold_v
-     - Channel, operating points in calibration at offsets of about one step either way, and the
-       output where the detector falls as the output ramps up.
-   * - filter_r1_ohm, filter_c1_f, filter_r2_ohm, filter_c2_f, filter_leak_mid_a, filter_leak_vdim_a
-     - The filter alone with pwm high: both node transfers and the reference's current at 100 Hz,
-       and the nodes' offsets at the operating point. The filter's mismatch is drawn apart from
-       the channel's, and moves its time constants by about 0.4 %.
+     - The sink gate at code 0, and 0.35 over the 10 to 90 % rise time of kh after one trim step.
    * - ea_gain
-     - The regulator alone, the amplifier's loaded gain at 10 Hz, probed at the sink gate.
+     - The loaded gain at 10 Hz at code 0, driven at the sink gate through the joint's source.
+   * - filter_r1_ohm, filter_c1_f, filter_r2_ohm, filter_c2_f, filter_leak_mid_a, filter_leak_vdim_a
+     - The channel's filter at code 0: both node transfers and the reference's current at
+       100 Hz, and the nodes' offsets at the operating point, which include the amplifier
+       input's leakage.
+   * - integration_rate, entry_delay_s, entry_level_v
+     - Two calibration entries from regulation at the two least offsets at or above zero. The
+       difference of the two outputs at 0.3 and 0.6 us after the entry gives the rate and the
+       dead time, and the slower entry gives the level the entry leaves.
+   * - recovery0_v to recovery3_v
+     - An entry at code 0, the output at 0.3, 0.6, 1 and 2 us after it, less k e t. The sign
+       decision and the first judged sample fall 1 and 2 us after the entry. Where the raw
+       offset moves this entry by more than 0.3 V, or the entry nears the high level, the level
+       that the entry leaves is held.
+   * - hold_discharge_s
+     - The same entry, the time from hold rising until the sense voltage, pulled off by the sink
+       gate's fall, has fallen to 1/e of its value.
+   * - detector_threshold_v
+     - The output where the detector falls as the slower entry ramps up.
+   * - up_inner_*, up_outer_*, down_inner_*, down_outer_*
+     - Each side's decision, at two bench offsets (table below).
+   * - up_bow_v, down_bow_v
+     - The offset at the outer decision's first near code less raw and the steps, scaled to
+       full scale by the cube of the code.
+
+A decision is a step of the magnitude, in calibration, from the last code whose offset lies on
+the far side of zero (by at least 0.15 mV) to each of the first two codes past zero (the first
+by at least 0.1 mV), as the search makes it. The output's level on the far side is read at the
+start, and the detector's flip is timed from the step. The model's own equation, with the
+recovery's last sample and the gain at that code, is then solved for the rate and the dead time
+that give both flips, so the model flips exactly where the transistors do at those two offsets.
+A dead time below zero is taken as zero, with the rate that times the first flip. The model's
+offset at the first near code is made the one measured there in regulation: at the outer
+decision through the side's bow, at the inner decision through its raw offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - decision
+     - bench offset
+     - parameters
+   * - up_inner, down_inner
+     - the one that sets the raw offset to 1.5 steps below (up) or above (down) zero, so the
+       search decides near code 2
+     - _code, _level_v (the low level for up, the high level for down), _rate, _delay_s
+   * - up_outer, down_outer
+     - −13 mV (up) and +13 mV (down), the injected offsets, where the search decides near
+       code 23 with the DAC taking most of the folding current
+     - as above, and _gain (the loaded gain at the first near code)
+
+On each side only the direction that flips the detector is measured: the output rises through
+the threshold on the up side and falls on the down side. The other direction takes the value
+near code 0 of the side where it is measured.
 
 Agreement with the transistors
 ------------------------------
 
-The model bench then runs benches/cal.sp on the same netlist, corner and seed, with its test-mode
-code after calibration set to +31, and prints the model's and the transistors' residual offsets
-after calibration, their held codes and their offsets at the forced code, and the model's
-residual over raw offsets swept across the whole trim range (401 points).
+The model bench then calibrates three times, each on transistors (benches/cal.sp on the same
+netlist, corner and seed) and in the model: at the seed's own offset with code +31 forced
+afterwards, at vos = −13 mV with +31 forced and at vos = +13 mV with −31 forced, so that both
+signs' full-scale codes are compared. The transistor runs read the residual from 55 to 58 us and
+the code at 58 us, force the code at 59 us and read its offset from 65 to 68 us, where the cal
+bench reads at 66 to 71 and 87 to 92 us. The bench prints each run's residuals, held codes and
+forced-code offsets, and then the model's residual over raw offsets swept across the whole trim
+range (401 points).
 
 .. list-table::
    :header-rows: 1
@@ -98,16 +144,17 @@ residual over raw offsets swept across the whole trim range (401 points).
    * - row
      - figure
    * - model_agreement (specification)
-     - offset_agreement_mv, the difference of the two residual offsets, at most 0.3 mV.
+     - offset_agreement_mv, the largest difference of the residual offsets over the three
+       calibrations, at most 0.3 mV.
    * - model_code_difference
-     - code_difference, the difference of the two held codes, zero. A model that ignored the
-       output's dynamics after the entry held another code at two of the seeds (doc/failures.rst).
+     - code_difference, the largest difference of the held codes over the three, zero. At the
+       injected offsets the search decides near code 23. A model with the rates measured near
+       code 0 used at every code holds another code there at two recorded runs
+       (tests/test_model_steps.py).
    * - model_forced_code
-     - forced_agreement_mv, the difference of the two offsets at code +31 forced in test mode, at
-       most 0.3 mV. The seeds' held codes are small (0 to 5), where a step of the nominal 0.5 mV
-       holds the same code as the measured one, so the measured steps show at the full-scale
-       code. With every step at its nominal value the model misses the transistors there by more
-       than 0.3 mV at every recorded seed (tests/test_model_steps.py).
+     - forced_agreement_mv, the largest difference of the forced-code offsets over the three, at
+       most 0.3 mV. With every step at its nominal 0.5 mV the model misses the transistors at the
+       injected offsets at every corner (tests/test_model_steps.py).
    * - model_sweep_residual, model_sweep_residual_typical
      - sweep_residual_mv, the worst residual over the sweep, at most 0.75 mV.
 

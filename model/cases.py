@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Copies the model bench's runs into test cases: each run's parameters with the transistor
-calibration's held code and residual.
+calibrations' held codes, residuals and forced-code offsets, at the seed's own offset and at the
+injected ones.
 
 usage: cases.py RUNS CASES
 """
@@ -8,7 +9,8 @@ import pathlib
 import re
 import sys
 
-NAMES = ("transistor_code", "transistor_residual_mv", "transistor_forced_offset_mv")
+NAMES = tuple(f"transistor_{figure}{offset}" for offset in ("", "_minus13", "_plus13")
+              for figure in ("code", "residual_mv", "forced_offset_mv"))
 FIGURE = re.compile(r"^\s*(" + "|".join(NAMES) + r")\s*=\s*(\S+)\s*$")
 
 

@@ -1,7 +1,7 @@
-import cmath
 import math
 import pathlib
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
@@ -41,11 +41,10 @@ class FilterSections(unittest.TestCase):
 
 
 class Parameters(unittest.TestCase):
-    def block(self):
+    def filter_runs(self):
         hm, hv, admittance = ladder(100, 10e6, 50e-12, 10e6, 50e-12)
         return {
             "filter_ref_v": 0.2, "filter_mid_offset_v": -2e-4, "filter_vdim_offset_v": -1e-4,
-            "ea_gain": 1e5, "filter_frequency_hz": 100,
             "filter_hm_re": hm.real, "filter_hm_im": hm.imag, "filter_hv_re": hv.real, "filter_hv_im": hv.imag,
             "filter_current_re": admittance.real, "filter_current_im": admittance.imag,
         }
@@ -66,16 +65,25 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(values["half_down_v"], -0.25e-3)
 
     def test_leakage_into_each_node(self):
-        values = model_bench.part_parameters(self.block())
+        values = model_bench.filter_parameters(self.filter_runs())
         # vdim sits 0.1 mV below mid through 10 Mohm, and mid 0.2 mV below the reference
         self.assertAlmostEqual(values["filter_leak_vdim_a"] / -10e-12, 1, places=4)
         self.assertAlmostEqual(values["filter_leak_mid_a"] / -10e-12, 1, places=4)
+        self.assertAlmostEqual(values["filter_r2_ohm"] / 10e6, 1, places=6)
 
     def test_trim_offset_by_side(self):
         values = model_bench.step_parameters(self.steps())
         self.assertAlmostEqual(model_bench.trim_offset(values, 5, 0), 1e-3 + 0.5e-3 * 5)
         self.assertAlmostEqual(model_bench.trim_offset(values, -5, 1), 1e-3 - 0.6e-3 * 5 + 0.25e-3)
         self.assertAlmostEqual(model_bench.trim_offset(values, 0, -1), 0.75e-3)
+
+    def test_bow_on_its_own_side_by_the_cube_of_the_code(self):
+        values = {**model_bench.step_parameters(self.steps()), "up_bow_v": 0.1e-3, "down_bow_v": -0.04e-3,
+                  "other_raw_v": -12e-3}
+        self.assertAlmostEqual(model_bench.trim_offset(values, 31, 0), 1e-3 + 0.5e-3 * 31 + 0.1e-3)
+        self.assertAlmostEqual(model_bench.trim_offset(values, -31, 0), 1e-3 - 0.6e-3 * 31 - 0.04e-3)
+        self.assertAlmostEqual(model_bench.trim_offset(values, 16, 0), 1e-3 + 8e-3 + 0.1e-3 * (16 / 31) ** 3)
+        self.assertAlmostEqual(model_bench.trim_offset(values, 2, 0, "other_raw_v"), -12e-3 + 1e-3 + 0.1e-3 * (2 / 31) ** 3)
 
     def test_entry_settings_smallest_positive_then_next(self):
         values = model_bench.step_parameters(self.steps())
@@ -100,25 +108,167 @@ class Parameters(unittest.TestCase):
         self.assertIn("alter @v.xdut.xseq.vhold[dc] = 0", lines)
         self.assertIn("alter @v.xdut.xseq.vbias[dc] = 1.62", lines)
 
+    def test_switch_lines_set_every_source(self):
+        lines = model_bench.switch_lines((-22, 0), (-23, 0), 1.8, 100e-9).splitlines()
+        self.assertEqual(len(lines), len(model_bench.setting_levels((0, 0))))
+        self.assertIn("alter @v.xdut.xseq.vmag0[pulse] = [ 0 1.8 1e-07 5e-09 5e-09 20u 40u ]", lines)
+        self.assertIn("alter @v.xdut.xseq.vmag4[pulse] = [ 1.8 1.8 1e-07 5e-09 5e-09 20u 40u ]", lines)
+        self.assertIn("alter @v.xdut.xseq.vcal[pulse] = [ 1.8 1.8 1e-07 5e-09 5e-09 20u 40u ]", lines)
+        lines = model_bench.switch_lines((2, 0), (2, 0), 1.62, 0, cal=False).splitlines()
+        self.assertIn("alter @v.xdut.xseq.vcal[pulse] = [ 0 0 0 5e-09 5e-09 20u 40u ]", lines)
+        self.assertIn("alter @v.xdut.xseq.vmag1[pulse] = [ 1.62 1.62 0 5e-09 5e-09 20u 40u ]", lines)
+
+
+class Decisions(unittest.TestCase):
+    def values(self, raw):
+        values = {"raw": raw, "half_up_v": 0.25e-3, "half_down_v": -0.25e-3}
+        for bit in range(5):
+            values[f"step_up{bit}_v"] = 0.5e-3 * 2 ** bit
+            values[f"step_down{bit}_v"] = -0.6e-3 * 2 ** bit
+        return values
+
+    def test_codes_around_the_crossing_on_each_side(self):
+        # -0.75 mV: code 1 leaves -0.25 mV, code 2 +0.25 mV
+        self.assertEqual(model_bench.decision_codes(self.values(-0.75e-3), "up", "raw"), (1, 2, 3))
+        # +13 mV against 0.6 mV steps: code -21 leaves +0.4 mV, -22 leaves -0.2 mV
+        self.assertEqual(model_bench.decision_codes(self.values(13e-3), "down", "raw"), (-21, -22, -23))
+
+    def test_small_offsets_past_and_before_zero_move_the_codes(self):
+        # code 2 leaves only +0.05 mV, so the near codes are 3 and 4; code 1 leaves -0.45 mV
+        self.assertEqual(model_bench.decision_codes(self.values(-0.95e-3), "up", "raw"), (1, 3, 4))
+        # code 2 leaves -0.1 mV, too close to zero to hold the level, so the far code is 1
+        self.assertEqual(model_bench.decision_codes(self.values(-1.1e-3), "up", "raw"), (1, 3, 4))
+
+    def test_wrong_side_or_out_of_reach_fails(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.decision_codes(self.values(0.75e-3), "up", "raw")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.decision_codes(self.values(-0.75e-3), "down", "raw")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.decision_codes(self.values(-15.6e-3), "up", "raw")
+
+    @staticmethod
+    def crossing(level, threshold, own, gain, rate, delay, offset):
+        return delay + gain / rate * math.log((level - own - gain * offset) / (threshold - own - gain * offset))
+
+    def test_rate_and_delay_recovered_upwards_and_downwards(self):
+        for level, offsets, rate, delay in ((0.47, (0.23e-3, 0.77e-3), 4.5e9, 40e-9),
+                                            (1.34, (-0.25e-3, -0.78e-3), 5.1e9, 90e-9)):
+            times = [self.crossing(level, 0.8, 0.62, 1.5e5, rate, delay, offset) for offset in offsets]
+            found = model_bench.decision_fit(level, 0.8, 0.62, 1.5e5, offsets, times)
+            self.assertAlmostEqual(found[0] / rate, 1, places=6)
+            self.assertAlmostEqual(found[1] / delay, 1, places=6)
+
+    def test_negative_delay_is_zero_with_the_first_crossing_kept(self):
+        offsets = (0.25e-3, 0.75e-3)
+        times = [self.crossing(0.47, 0.8, 0.62, 1.5e5, 4e9, -50e-9, offset) for offset in offsets]
+        rate, delay = model_bench.decision_fit(0.47, 0.8, 0.62, 1.5e5, offsets, times)
+        self.assertEqual(delay, 0.0)
+        self.assertAlmostEqual(self.crossing(0.47, 0.8, 0.62, 1.5e5, rate, 0.0, offsets[0]) / times[0], 1, places=9)
+
+    def test_swapped_or_inconsistent_crossings_fail(self):
+        offsets = (0.25e-3, 0.75e-3)
+        times = [self.crossing(0.47, 0.8, 0.62, 1.5e5, 4e9, 40e-9, offset) for offset in offsets]
+        for bad_offsets, bad_times in ((offsets[::-1], times), (offsets, times[::-1]), ((0.25e-3, -0.75e-3), times),
+                                       (offsets, (times[0], 0.0))):
+            with self.assertRaises(model_bench.BenchError):
+                model_bench.decision_fit(0.47, 0.8, 0.62, 1.5e5, bad_offsets, bad_times)
+        # a level on the near side of the threshold cannot be left towards it
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.decision_fit(0.9, 0.8, 0.62, 1.5e5, offsets, times)
+
+    def test_inner_offset_sets_the_raw_offset_on_the_far_side(self):
+        values = {"raw_offset_v": 0.2e-3, "raw_offset_minus13_v": -11.8e-3, "raw_offset_plus13_v": 12.2e-3,
+                  "step_up0_v": 0.52e-3, "step_down0_v": -0.54e-3}
+        slope = 24e-3 / 26e-3
+        for side, target in (("up", -1.5 * 0.52e-3), ("down", 1.5 * 0.54e-3)):
+            vos = model_bench.inner_offset(values, side)
+            self.assertAlmostEqual((values["raw_offset_v"] + slope * vos) / target, 1, places=9)
+
+    def test_dead_bench_offset_fails(self):
+        values = {"raw_offset_v": 0.2e-3, "raw_offset_minus13_v": 0.2e-3, "raw_offset_plus13_v": 0.2e-3,
+                  "step_up0_v": 0.52e-3, "step_down0_v": -0.54e-3}
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.inner_offset(values, "up")
+
+
+class Worst(unittest.TestCase):
+    def test_largest_in_either_order(self):
+        for order in (("own", "minus13", "plus13"), ("plus13", "minus13", "own")):
+            agreements = {name: {"own": 0.002, "minus13": 0.21, "plus13": 0.05}[name] for name in order}
+            self.assertEqual(model_bench.worst(agreements), ("minus13", 0.21))
+
+    def test_nothing_to_judge_fails(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.worst({})
+
+
+class Decks(unittest.TestCase):
+    def test_cal_deck_read_earlier_with_its_code_and_offset(self):
+        deck = model_bench.cal_deck("head.spice", "cells.spice", -31, "alter offset\n")
+        lines = deck.splitlines()
+        self.assertEqual(lines[1:4], [".include head.spice", ".include cells.spice", f".include {model_bench.CELLS}"])
+        self.assertIn(".param code_force5 = 1 code_force4 = 1 code_force3 = 1 code_force2 = 1 code_force1 = 1"
+                      " code_force0 = 1", lines)
+        self.assertEqual(lines[lines.index("tran 50n 68u 0 100n") - 1], "alter offset")
+        self.assertIn(".param t_test = 59u", lines)
+        self.assertIn("let t_read = 58u", lines)
+        self.assertNotIn("wrdata", deck)
+        self.assertNotIn("92u", deck)
+        self.assertEqual(deck.count("from=55u to=58u"), 3)
+        self.assertEqual(deck.count("from=65u to=68u"), 2)
+        deck = model_bench.cal_deck("head.spice", "cells.spice", 21)
+        self.assertIn(".param code_force5 = 0 code_force4 = 1 code_force3 = 0 code_force2 = 1 code_force1 = 0"
+                      " code_force0 = 1", deck.splitlines())
+
+    def test_changed_cal_bench_or_top_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = pathlib.Path(folder)
+            (root / "benches").mkdir()
+            (root / "spice").mkdir()
+            cal = (model_bench.ROOT / "benches/cal.sp").read_text()
+            (root / "benches/cal.sp").write_text(cal.replace("let t_read = 71u", "let t_read = 70u"))
+            (root / "spice/warlume.spice").write_text("xcore vdd vss pgnd cath vref vrefn pwm atest tst out gate\n")
+            original = model_bench.ROOT
+            model_bench.ROOT = root
+            try:
+                with self.assertRaises(model_bench.BenchError):
+                    model_bench.cal_deck("head.spice", "cells.spice")
+                with self.assertRaises(model_bench.BenchError):
+                    model_bench.channel_deck("head.spice", "cells.spice", root, "title", "", ("v(kh)",))
+            finally:
+                model_bench.ROOT = original
+
+    def test_channel_deck_splits_the_joint(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = model_bench.channel_deck("head.spice", "cells.spice", pathlib.Path(folder), "title", "op\n",
+                                            ("v(xdut.out)",))
+            top = pathlib.Path(folder, "warlume_joint.spice").read_text()
+        self.assertIn("xcore vdd vss pgnd cath vref vrefn pwm atest tst out gate\n", top)
+        self.assertIn("vjoint gate out dc 0 ac 0\n.ends warlume\n", top)
+        self.assertIn(f".include {pathlib.Path(folder, 'warlume_joint.spice')}", deck)
+        self.assertNotIn("spice/warlume.spice", deck)
+        self.assertIn("save v(xdut.out)\nop\n.endc", deck)
+
 
 class Ramp(unittest.TestCase):
     def entry(self, rate=3e9, delay=0.25e-6, level=0.5, first=0.1e-3, second=0.35e-3):
         def at(offset, time):
             return level + rate * offset * (time - delay)
         return {
-            "first_offset_v": first, "second_offset_v": second, "cmp_high_v": 1.4,
+            "first_offset_v": first, "second_offset_v": second,
             "first_early_v": at(first, 0.3e-6), "first_late_v": at(first, 0.6e-6),
             "second_early_v": at(second, 0.3e-6), "second_late_v": at(second, 0.6e-6),
         }
 
     def test_known_ramp(self):
-        rate, delay, level = model_bench.ramp(self.entry())
+        rate, delay, level = model_bench.ramp(self.entry(), 1.4)
         self.assertAlmostEqual(rate / 3e9, 1, places=6)
         self.assertAlmostEqual(delay / 0.25e-6, 1, places=6)
         self.assertAlmostEqual(level, 0.5, places=6)
 
     def test_other_ramp(self):
-        rate, delay, level = model_bench.ramp(self.entry(rate=1.5e9, delay=0.1e-6, level=0.42))
+        rate, delay, level = model_bench.ramp(self.entry(rate=1.5e9, delay=0.1e-6, level=0.42), 1.4)
         self.assertAlmostEqual(rate / 1.5e9, 1, places=6)
         self.assertAlmostEqual(level, 0.42, places=6)
 
@@ -126,11 +276,29 @@ class Ramp(unittest.TestCase):
         entry = self.entry()
         entry["first_offset_v"], entry["second_offset_v"] = entry["second_offset_v"], entry["first_offset_v"]
         with self.assertRaises(model_bench.BenchError):
-            model_bench.ramp(entry)
+            model_bench.ramp(entry, 1.4)
+
+    def test_measured_high_level_bounds_the_samples(self):
+        # the faster entry reaches 0.87 V at 0.6 us
+        model_bench.ramp(self.entry(), 0.95)
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.ramp(self.entry(), 0.9)
+
+    def test_recovery_less_the_driven_part(self):
+        entry = {"zero_offset_v": 0.1e-3, "zero_0_v": 0.45, "zero_1_v": 0.55, "zero_2_v": 0.65, "zero_3_v": 0.95}
+        found = model_bench.recovery(entry, 3e9, 0.25e-6, 0.5, 1.4)
+        for sample, time, value in zip((0.45, 0.55, 0.65, 0.95), model_bench.RECOVERY_S, found):
+            self.assertAlmostEqual(value, sample - 3e9 * 0.1e-3 * max(0.0, time - 0.25e-6))
+
+    def test_recovery_held_near_the_high_level_or_far_below_zero(self):
+        entry = {"zero_offset_v": 0.1e-3, "zero_0_v": 0.45, "zero_1_v": 0.55, "zero_2_v": 0.65, "zero_3_v": 1.36}
+        self.assertEqual(model_bench.recovery(entry, 3e9, 0.25e-6, 0.5, 1.4), [0.5] * 4)
+        entry = {"zero_offset_v": -0.2e-3, "zero_0_v": 0.45, "zero_1_v": 0.44, "zero_2_v": 0.44, "zero_3_v": 0.44}
+        self.assertEqual(model_bench.recovery(entry, 3e9, 0.25e-6, 0.5, 1.4), [0.5] * 4)
 
     def test_saturated_entry_fails(self):
         with self.assertRaises(model_bench.BenchError):
-            model_bench.ramp(self.entry(rate=2e10))
+            model_bench.ramp(self.entry(rate=2e10), 1.4)
 
 
 class Reach(unittest.TestCase):

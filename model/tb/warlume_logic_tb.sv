@@ -64,19 +64,13 @@ module warlume_logic_tb;
     end
   end
 
-  // model parameters
+  // model parameters of the entry at code 0; the rest by code, from the amplifier's model
   real step_up[5];
   real step_down[5];
-  real half_up;
-  real half_down;
-  real gain;
   real rate;
-  real fall_rate;
   real entry_delay_ns;
   real recovery_v[5];
   real recovery_ns[5];
-  real rail_high;
-  real rail_low;
   real threshold;
 
   task automatic read_parameters();
@@ -84,30 +78,18 @@ module warlume_logic_tb;
       step_up[bit_index] = value($sformatf("step_up%0d_v", bit_index));
       step_down[bit_index] = value($sformatf("step_down%0d_v", bit_index));
     end
-    half_up = value("half_up_v");
-    half_down = value("half_down_v");
-    gain = value("ea_gain");
     rate = value("integration_rate");
-    fall_rate = value("fall_rate");
     entry_delay_ns = value("entry_delay_s") * 1e9;
     for (int index = 0; index < 5; index++) begin
       recovery_v[index] = index == 0 ? value("entry_level_v") : value($sformatf("recovery%0d_v", index - 1));
       recovery_ns[index] = index == 0 ? 0.0 : value($sformatf("recovery%0d_s", index - 1)) * 1e9;
     end
-    rail_high = value("cmp_high_v");
-    rail_low = value("cmp_low_v");
     threshold = value("detector_threshold_v");
   endtask
 
   // the trim dac's input-referred offset at a code
   function automatic real trim(input logic pol, input int magnitude, input logic half, input logic hpol);
-    real sum = 0.0;
-    for (int bit_index = 0; bit_index < 5; bit_index++)
-      if (magnitude[bit_index])
-        sum += pol ? step_down[bit_index] : step_up[bit_index];
-    if (half)
-      sum += hpol ? half_down : half_up;
-    return sum;
+    return dut.amplifier.trim_at(pol, magnitude, half, hpol);
   endfunction
 
   // amplifier output in calibration, from cal rising at a constant offset
@@ -115,6 +97,7 @@ module warlume_logic_tb;
     real own;
     real driven;
     real level;
+    real pole;
     own = recovery_v[4];
     for (int index = 4; index >= 1; index--)
       if (since_ns <= recovery_ns[index])
@@ -122,23 +105,31 @@ module warlume_logic_tb;
               * (since_ns - recovery_ns[index - 1]) / (recovery_ns[index] - recovery_ns[index - 1]);
     if (since_ns <= 0.0)
       own = recovery_v[0];
+    pole = dut.amplifier.gain_at(1'b0, 0);
     driven = since_ns > entry_delay_ns
-             ? gain * error_v * (1.0 - $exp(-(since_ns - entry_delay_ns) * 1e-9 * rate / gain)) : 0.0;
+             ? pole * error_v * (1.0 - $exp(-(since_ns - entry_delay_ns) * 1e-9
+                                          * dut.amplifier.rate_at(1'b0, 0, error_v) / pole)) : 0.0;
     level = own + driven;
-    if (level > rail_high)
-      level = rail_high;
-    if (level < rail_low)
-      level = rail_low;
+    if (level > dut.amplifier.high_level_at(1'b0, 0))
+      level = dut.amplifier.high_level_at(1'b0, 0);
+    if (level < dut.amplifier.low_level_at(1'b0, 0))
+      level = dut.amplifier.low_level_at(1'b0, 0);
     return level;
   endfunction
 
-  // amplifier output after a time at a constant offset, from the rail on the far side of the threshold
-  function automatic real rail_output(input real since_ns, input real error_v);
+  // amplifier output a time after a code is applied at a constant offset, from the level on the far
+  // side of the threshold, on the model's pole around the entry's settled recovery
+  function automatic real rail_output(input real since_ns, input real error_v, input logic pol, input int magnitude);
     real start;
-    real level;
-    start = error_v < 0.0 ? rail_high : rail_low;
-    level = start + gain * error_v * (1.0 - $exp(-since_ns * 1e-9 * (error_v < 0.0 ? fall_rate : rate) / gain));
-    return level;
+    real pole;
+    real wait_ns;
+    start = error_v < 0.0 ? dut.amplifier.high_level_at(pol, magnitude) : dut.amplifier.low_level_at(pol, magnitude);
+    pole = dut.amplifier.gain_at(pol, magnitude);
+    wait_ns = dut.amplifier.delay_ns_at(pol, magnitude, error_v);
+    if (since_ns <= wait_ns)
+      return start;
+    return start + (pole * error_v - (start - recovery_v[4]))
+           * (1.0 - $exp(-(since_ns - wait_ns) * 1e-9 * dut.amplifier.rate_at(pol, magnitude, error_v) / pole));
   endfunction
 
   // raw offset at which the entry's output crosses the threshold at the given time
@@ -168,11 +159,17 @@ module warlume_logic_tb;
   // raw offset at which the output, leaving its level at the flipping code, crosses the
   // threshold the given time after that code is applied
   function automatic real slow_flip_raw(input logic pol, input int magnitude, input real since_ns);
+    real start;
+    real pole;
+    real wait_ns;
     real needed;
-    if (pol)
-      needed = -(rail_high - threshold) / (fall_rate * since_ns * 1e-9);
-    else
-      needed = (threshold - rail_low) / (rate * since_ns * 1e-9);
+    real sign;
+    sign = pol ? -1.0 : 1.0;
+    start = pol ? dut.amplifier.high_level_at(pol, magnitude) : dut.amplifier.low_level_at(pol, magnitude);
+    pole = dut.amplifier.gain_at(pol, magnitude);
+    wait_ns = dut.amplifier.delay_ns_at(pol, magnitude, sign);
+    needed = ((threshold - start) / (1.0 - $exp(-(since_ns - wait_ns) * 1e-9 * dut.amplifier.rate_at(pol, magnitude, sign)
+                                                 / pole)) + (start - recovery_v[4])) / pole;
     return needed - trim(pol, magnitude, 1'b0, 1'b0);
   endfunction
 
@@ -294,7 +291,7 @@ module warlume_logic_tb;
         level = entry_output(since_sign_ns + PERIOD_NS - TIMING_MARGIN_NS, search_raw);
       end else begin
         window_ns = PERIOD_NS - TIMING_MARGIN_NS - (moved ? 1.0 : 0.0);
-        level = rail_output(window_ns, error_v);
+        level = rail_output(window_ns, error_v, want_pol, want_magnitude);
       end
       if ((level > threshold) == want_pol)
         problem = $sformatf("the output at code %0d may not cross the threshold in its cycle", want_magnitude);
@@ -448,6 +445,7 @@ module warlume_logic_tb;
     bit  detector_moved;
 
     read_parameters();
+    wait (dut.amplifier.loaded);
     full_up = trim(1'b0, 31, 1'b0, 1'b0);
     full_down = trim(1'b1, 31, 1'b0, 1'b0);
     dut.filter.settle(1.0);

@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
 // calibration of the channel model with pwm high (vdim at the 200 mV reference), once
-// (+mode=cal) or over raw offsets across the whole trim range (+mode=sweep +points=N)
+// (+mode=cal) or over raw offsets across the whole trim range (+mode=sweep +points=N);
+// +raw=NAME takes the raw offset from another entry of the parameter file
 module warlume_model_cal_tb;
   import warlume_model_params::value;
 
@@ -99,13 +100,9 @@ module warlume_model_cal_tb;
       if (!$value$plusargs("points=%d", points) || points < 2)
         $fatal(1, "model: sweep needs +points=N, N at least 2");
 
-      // the trim range: every bit and the half cell on each side
-      low = 0.0;
-      high = 0.0;
-      for (int bit_index = 0; bit_index < 5; bit_index++) begin
-        low -= dut.amplifier.step_up[bit_index];
-        high -= dut.amplifier.step_down[bit_index];
-      end
+      // the trim range: the full-scale code on each side
+      low = -dut.amplifier.trim_at(1'b0, 31, 1'b0, 1'b0);
+      high = -dut.amplifier.trim_at(1'b1, 31, 1'b0, 1'b0);
       worst = -1.0;
       worst_at = 0.0;
       for (int point = 0; point < points; point++) begin
