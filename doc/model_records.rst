@@ -9,27 +9,27 @@ Residual offset over the trim range
 -----------------------------------
 
 The raw offset is swept over 1601 points across the whole trim range of each run, and each point
-is calibrated by the sequencer's RTL against the model. The worst residual is 0.580 mV
+is calibrated by the sequencer's RTL against the model. The worst residual is 0.581 mV
 (ss_cold_sample_1), against the specification's 0.75 mV.
 
 ================ =================== ================== ================
 run              worst residual (mV) at raw offset (mV) range swept (mV)
 ================ =================== ================== ================
-ff_hot           0.437               -7.65              -16.13 to 16.27
-ff_hot_sample_1  0.473               -6.89              -16.88 to 16.69
-ff_hot_sample_2  0.438               -11.48             -15.69 to 15.95
-ff_hot_sample_3  0.480               -7.61              -16.08 to 16.04
-ff_hot_sample_4  0.403               -2.83              -15.40 to 16.01
-ss_cold          0.387               15.05              -16.56 to 16.78
-ss_cold_sample_1 0.580               4.73               -17.73 to 17.33
-ss_cold_sample_2 0.421               3.55               -16.09 to 16.35
-ss_cold_sample_3 0.423               -7.91              -16.55 to 16.53
-ss_cold_sample_4 0.397               12.54              -15.41 to 16.35
-tt               0.410               -7.78              -16.34 to 16.52
-tt_sample_1      0.483               -0.38              -17.24 to 16.99
-tt_sample_2      0.449               3.48               -15.88 to 16.16
-tt_sample_3      0.472               -7.72              -16.29 to 16.27
-tt_sample_4      0.366               -4.89              -15.44 to 16.17
+ff_hot           0.396               -1.43              -16.22 to 16.28
+ff_hot_sample_1  0.480               -15.67             -16.95 to 16.72
+ff_hot_sample_2  0.398               3.48               -15.75 to 15.98
+ff_hot_sample_3  0.456               -7.64              -16.18 to 16.02
+ff_hot_sample_4  0.377               0.95               -15.46 to 16.02
+ss_cold          0.474               0.35               -16.68 to 16.83
+ss_cold_sample_1 0.581               4.74               -17.81 to 17.45
+ss_cold_sample_2 0.484               3.49               -16.15 to 16.45
+ss_cold_sample_3 0.484               7.82               -16.72 to 16.55
+ss_cold_sample_4 0.461               0.36               -15.50 to 16.42
+tt               0.419               3.06               -16.44 to 16.53
+tt_sample_1      0.486               0.36               -17.31 to 17.04
+tt_sample_2      0.443               3.49               -15.94 to 16.21
+tt_sample_3      0.444               7.72               -16.41 to 16.26
+tt_sample_4      0.405               0.40               -15.51 to 16.20
 ================ =================== ================== ================
 
 Filter ripple
@@ -43,33 +43,33 @@ data.
 ======= ========= ==== =============== ===============
 corner  pwm (kHz) duty ripple (uV p-p) mean error (uV)
 ======= ========= ==== =============== ===============
-tt      20        0.1  21.6            0.45
-tt      20        0.5  60.0            0.13
-tt      20        0.9  21.6            0.00
-tt      50        0.1  3.5             0.48
-tt      50        0.5  9.6             0.22
-tt      50        0.9  3.5             0.03
-tt      100       0.1  0.9             0.49
-tt      100       0.5  2.4             0.25
-tt      100       0.9  0.9             0.04
-ss_cold 20        0.1  12.9            2.61
-ss_cold 20        0.5  36.1            0.79
-ss_cold 20        0.9  13.0            0.03
-ss_cold 50        0.1  2.1             2.79
-ss_cold 50        0.5  5.8             1.28
-ss_cold 50        0.9  2.1             0.21
-ss_cold 100       0.1  0.5             2.84
-ss_cold 100       0.5  1.4             1.44
-ss_cold 100       0.9  0.5             0.26
-ff_hot  20        0.1  38.2            0.02
-ff_hot  20        0.5  106.2           -0.00
-ff_hot  20        0.9  38.2            -0.01
-ff_hot  50        0.1  6.1             0.02
-ff_hot  50        0.5  17.0            0.00
-ff_hot  50        0.9  6.1             -0.01
-ff_hot  100       0.1  1.5             0.02
-ff_hot  100       0.5  4.3             0.01
-ff_hot  100       0.9  1.5             -0.01
+tt      20        0.1  21.6            -3.62
+tt      20        0.5  59.9            -3.93
+tt      20        0.9  21.6            -4.07
+tt      50        0.1  3.5             -3.59
+tt      50        0.5  9.6             -3.85
+tt      50        0.9  3.5             -4.03
+tt      100       0.1  0.9             -3.58
+tt      100       0.5  2.4             -3.82
+tt      100       0.9  0.9             -4.02
+ss_cold 20        0.1  12.9            -2.02
+ss_cold 20        0.5  36.0            -3.86
+ss_cold 20        0.9  13.0            -4.62
+ss_cold 50        0.1  2.1             -1.84
+ss_cold 50        0.5  5.8             -3.36
+ss_cold 50        0.9  2.1             -4.45
+ss_cold 100       0.1  0.5             -1.79
+ss_cold 100       0.5  1.4             -3.20
+ss_cold 100       0.9  0.5             -4.39
+ff_hot  20        0.1  38.1            -8.24
+ff_hot  20        0.5  106.0           -8.26
+ff_hot  20        0.9  38.1            -8.27
+ff_hot  50        0.1  6.1             -8.24
+ff_hot  50        0.5  17.0            -8.26
+ff_hot  50        0.9  6.1             -8.27
+ff_hot  100       0.1  1.5             -8.24
+ff_hot  100       0.5  4.2             -8.25
+ff_hot  100       0.9  1.5             -8.27
 ======= ========= ==== =============== ===============
 
 Settling of the sense voltage
@@ -82,13 +82,13 @@ filter settled, with the parameters of each corner's run without mismatch.
 ======= =============== ========== ============ ==============
 corner  start           final vdim to 1 mV (ms) to 0.1 mV (ms)
 ======= =============== ========== ============ ==============
-tt      from power-up   100 mV     6.37         9.86
-tt      from power-up   200 mV     7.28         10.35
-tt      duty 5 to 100 % 200 mV     7.23         10.30
-ss_cold from power-up   100 mV     8.22         12.46
-ss_cold from power-up   200 mV     9.39         13.36
-ss_cold duty 5 to 100 % 200 mV     9.32         13.29
-ff_hot  from power-up   100 mV     4.81         7.81
-ff_hot  from power-up   200 mV     5.47         7.78
-ff_hot  duty 5 to 100 % 200 mV     5.44         7.75
+tt      from power-up   100 mV     6.37         9.96
+tt      from power-up   200 mV     7.30         10.42
+tt      duty 5 to 100 % 200 mV     7.25         10.38
+ss_cold from power-up   100 mV     8.22         12.61
+ss_cold from power-up   200 mV     9.41         13.46
+ss_cold duty 5 to 100 % 200 mV     9.34         13.39
+ff_hot  from power-up   100 mV     4.82         8.01
+ff_hot  from power-up   200 mV     5.49         7.88
+ff_hot  duty 5 to 100 % 200 mV     5.46         7.85
 ======= =============== ========== ============ ==============
