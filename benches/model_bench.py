@@ -457,16 +457,7 @@ save {' '.join(saves)}
 """
 
 
-# the transistor calibration read earlier than the cal bench reads it: the residual once done has
-# risen at the slowest corner, then the forced code; each line with its count in benches/cal.sp
-CAL_TRAN = "tran 50n 92u 0 100n\n"
-CAL_TIMES = (
-    (CAL_TRAN, "tran 50n 68u 0 100n\n", 1),
-    (".param t_test = 72u\n", ".param t_test = 59u\n", 1),
-    ("from=66u to=71u\n", "from=55u to=58u\n", 3),
-    ("from=87u to=92u\n", "from=65u to=68u\n", 2),
-    ("let t_read = 71u\n", "let t_read = 58u\n", 1),
-)
+CAL_TRAN = "tran 50n 68u 0 100n\n"
 
 
 def replace_once(text, old, new, count=1):
@@ -476,16 +467,14 @@ def replace_once(text, old, new, count=1):
 
 
 def cal_deck(header, netlist, forced=FULL_CODE, offset_text=""):
-    """benches/cal.sp on the netlists of this corner and seed, read earlier, with its forced code
-    set and the bench offset's lines before its transient."""
+    """benches/cal.sp on the netlists of this corner and seed, with its forced code set and the bench
+    offset's lines before its transient."""
     text = (ROOT / "benches/cal.sp").read_text().replace("$ROOT", str(ROOT))
     plain = ".param code_force5 = 0 code_force4 = 0 code_force3 = 0 code_force2 = 0 code_force1 = 0 code_force0 = 0"
     bits = [int(forced < 0)] + [abs(forced) >> bit & 1 for bit in range(4, -1, -1)]
     text = replace_once(text, plain,
                         ".param " + " ".join(f"code_force{5 - index} = {bit}" for index, bit in enumerate(bits)))
     text = replace_once(text, CAL_TRAN, offset_text + CAL_TRAN)
-    for old, new, count in CAL_TIMES:
-        text = replace_once(text, old, new, count)
     # the wave file is the cal bench's, not needed here
     text, removed = re.subn(r"\.control\n\* data file for the documents.*?\.endc\n", "", text, flags=re.S)
     if removed != 1:

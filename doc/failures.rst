@@ -200,6 +200,14 @@ Late flips from the calibration high level
    carried 12 nA there (the narrow device's threshold is low), which left the same mismatch
    term, so it is L = 4 um. Bench range: 0.33 mV worst over the corners and injected offsets.
 
+High clamp late after entry
+   The high clamp's gate bias gp sat one diode below vdd outside calibration, where the
+   replica's output is high, and only its 24 nA sink pulled it down by about 1 V at entry, so
+   the high clamp held nothing for about 1.5 us and cmp rose to 1.57 V (tt). gp is now held at
+   vss outside calibration with its diode opened from vth, so the diode pulls it up at entry.
+   The charge of the clamp's own gate, which waits at vdd, lifts it by about 0.3 V for a
+   moment, and it settles within 3 mV 0.8 us after entry, before the sign is read.
+
 Bias core gm times R
    With L = 0.5 um in the beta multiplier, drain-voltage effects spread gm x R from 1.54 to
    2.03 over the corners and the LSB from 0.39 to 0.53 mV. L = 3 um holds gm x R at 1.38 to

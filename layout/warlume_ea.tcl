@@ -571,7 +571,8 @@ lappend sinks \
     [list dummy nfet $unit_width $unit_length] \
     [list nfet $switch_width $switch_length 1 enb {vss vbn}] \
     [list nfet $switch_width $switch_length 1 enb {vss cs}] \
-    [list nfet $switch_width $bias_length 1 vbn {vss gp}]
+    [list nfet $switch_width $bias_length 1 vbn {vss gp}] \
+    [list nfet $switch_width $switch_length 1 calb {vss gp}]
 device_group sinks n vss $sinks
 
 # regulated cascodes with their boosters, output-cascode booster, mode switches
@@ -646,7 +647,8 @@ lappend mirror \
     [list plvt $top_finger $top_cascode_length $top_cascode_fingers gc {tr cmp tr}] \
     [list plvt $pass_p_width $pass_p_length 1 cal {cmp out}] \
     [list plvt $switch_width $sense_p_length 1 gch {cmp vss}] \
-    [list plvt $clamp_bias_width $sense_p_length $clamp_bias_fingers gp {vth gp vth}] \
+    [list plvt $clamp_bias_width $sense_p_length $clamp_bias_fingers gp {vp gp vp}] \
+    [list pfet $switch_width $switch_length 1 calb {vth vp}] \
     [list pfet $diode_width $diode_length 1 ib2 {px ib2}] \
     [list pfet $switch_width $switch_length 1 calb {gn gcl}] \
     [list pfet $switch_width $switch_length 1 cal {vdd gch}] \

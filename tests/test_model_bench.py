@@ -204,19 +204,14 @@ class Worst(unittest.TestCase):
 
 
 class Decks(unittest.TestCase):
-    def test_cal_deck_read_earlier_with_its_code_and_offset(self):
+    def test_cal_deck_with_its_code_and_offset(self):
         deck = model_bench.cal_deck("head.spice", "cells.spice", -31, "alter offset\n")
         lines = deck.splitlines()
         self.assertEqual(lines[1:4], [".include head.spice", ".include cells.spice", f".include {model_bench.CELLS}"])
         self.assertIn(".param code_force5 = 1 code_force4 = 1 code_force3 = 1 code_force2 = 1 code_force1 = 1"
                       " code_force0 = 1", lines)
         self.assertEqual(lines[lines.index("tran 50n 68u 0 100n") - 1], "alter offset")
-        self.assertIn(".param t_test = 59u", lines)
-        self.assertIn("let t_read = 58u", lines)
         self.assertNotIn("wrdata", deck)
-        self.assertNotIn("92u", deck)
-        self.assertEqual(deck.count("from=55u to=58u"), 3)
-        self.assertEqual(deck.count("from=65u to=68u"), 2)
         deck = model_bench.cal_deck("head.spice", "cells.spice", 21)
         self.assertIn(".param code_force5 = 0 code_force4 = 1 code_force3 = 0 code_force2 = 1 code_force1 = 0"
                       " code_force0 = 1", deck.splitlines())
@@ -227,7 +222,7 @@ class Decks(unittest.TestCase):
             (root / "benches").mkdir()
             (root / "spice").mkdir()
             cal = (model_bench.ROOT / "benches/cal.sp").read_text()
-            (root / "benches/cal.sp").write_text(cal.replace("let t_read = 71u", "let t_read = 70u"))
+            (root / "benches/cal.sp").write_text(cal.replace("tran 50n 68u 0 100n", "tran 50n 70u 0 100n"))
             (root / "spice/warlume.spice").write_text("xcore vdd vss pgnd cath vref vrefn pwm atest tst out gate\n")
             original = model_bench.ROOT
             model_bench.ROOT = root
