@@ -63,15 +63,12 @@ ENTRY_SAVES = ("v(xdut.xcore.kh)", "v(xdut.xcore.vdim)", "v(vrefn)", "v(xdut.out
 RECOVERY_S = (0.3e-6, 0.6e-6, 1.0e-6, 2.0e-6)
 RECOVERY_DRIVEN_V = 0.3
 HIGH_MARGIN_V = 0.05
-ENTRY_FIGURES = ("first_offset_v", "first_early_v", "first_late_v", "second_offset_v", "second_early_v",
-                 "second_late_v", "detector_threshold_v", "zero_offset_v", "hold_discharge_s",
+ENTRY_FIGURES = ("entry_level_v", "zero_offset_v", "hold_discharge_s",
                  *(f"zero_{index}_v" for index in range(len(RECOVERY_S))))
 SEQUENCER = "v.xdut.xseq"
 
-# the entry is timed at two small positive offsets, which ramp the output up from where the
-# entry left it; the entry's own recovery is over within about half a microsecond
-RAMP_EARLY_S = 0.3e-6
-RAMP_LATE_S = 0.6e-6
+# the level that the entry leaves, read once the clamps' gates have followed cal
+ENTRY_LEVEL_S = 50e-9
 
 # each side's dynamics are measured where a search decides: a step of the magnitude from the last code
 # on the far side of zero to the first two on the near side, the first at least NEAR_LEAST_V past zero,
@@ -177,19 +174,6 @@ def settings_near(values, target):
     return sorted(settings, key=lambda setting: abs(trim_offset(values, *setting) - target))
 
 
-def entry_settings(values):
-    """The least offset at or above zero, and the next one up by more than 0.6 of a half step."""
-    above = sorted((trim_offset(values, *setting), setting) for setting in settings_near(values, 0)
-                   if trim_offset(values, *setting) >= 0)
-    if not above:
-        raise BenchError("entry: no setting reaches a positive offset")
-    first = above[0]
-    second = next((item for item in above if item[0] > first[0] + 0.6 * values["half_up_v"]), None)
-    if second is None:
-        raise BenchError("entry: no second setting above the first")
-    return first[1], second[1]
-
-
 def decision_codes(values, side, raw):
     """The far code and the two near codes of a search on one side (signed, half cell off), at a raw
     offset: the search counts the magnitude up until the offset changes sign."""
@@ -210,39 +194,17 @@ def decision_codes(values, side, raw):
     return sign * far, sign * near, sign * (near + 1)
 
 
-def ramp(entry, high):
-    """Output slew per volt of input and the dead time after the entry, from the difference of
-    the two entries at two times, and the level that the entry leaves, from the slower entry.
-    No sample may reach the output's high level."""
-    first, second = entry["first_offset_v"], entry["second_offset_v"]
-    if not 0 <= first < second:
-        raise BenchError("entry: the two entries are not at rising offsets")
-    for name in ("first_early_v", "second_early_v", "first_late_v", "second_late_v"):
-        if entry[name] > high - HIGH_MARGIN_V:
-            raise BenchError(f"entry: {name} reached the output's high level")
-    early = entry["second_early_v"] - entry["first_early_v"]
-    late = entry["second_late_v"] - entry["first_late_v"]
-    rate = (late - early) / ((second - first) * (RAMP_LATE_S - RAMP_EARLY_S))
-    if rate <= 0 or early < 0:
-        raise BenchError("entry: the output does not ramp with the offset")
-    delay = RAMP_EARLY_S - early / (rate * (second - first))
-    level = entry["first_late_v"] - rate * first * (RAMP_LATE_S - delay)
-    return rate, delay, level
-
-
-def recovery(entry, rate, delay, level, high):
+def recovery(entry, rate, delay, gain, low, high):
     """The output's own recovery after the entry, apart from the part that the offset drives: the
-    entry at code 0 less rate x offset x time. It is taken where that entry stays below the
-    high level and, at a negative offset, where the offset moves it by less than
-    RECOVERY_DRIVEN_V, because the low level then cuts it off. Elsewhere the level that the
-    ramp leaves is held."""
+    entry at code 0 less the model's response to the raw offset, gain x offset x (1 - exp(-(t -
+    dead time) x rate / gain)). It is taken where that entry settles inside the clamps' window;
+    where it settles at a clamp, the level that the entry leaves is held."""
     offset = entry["zero_offset_v"]
     samples = [entry[f"zero_{index}_v"] for index in range(len(RECOVERY_S))]
-    driven = abs(rate * offset * (RECOVERY_S[-1] - delay))
-    clear = max(samples) < high - HIGH_MARGIN_V and (offset >= 0 or driven < RECOVERY_DRIVEN_V)
-    if not clear:
-        return [level] * len(RECOVERY_S)
-    return [sample - rate * offset * max(0.0, time - delay) for sample, time in zip(samples, RECOVERY_S)]
+    if not low + HIGH_MARGIN_V < samples[-1] < high - HIGH_MARGIN_V:
+        return [entry["entry_level_v"]] * len(RECOVERY_S)
+    return [sample - gain * offset * (1 - math.exp(-max(0.0, time - delay) * rate / gain))
+            for sample, time in zip(samples, RECOVERY_S)]
 
 
 def decision_fit(level, threshold, own, gain, offsets, times):
@@ -356,13 +318,12 @@ def gain_lines(name="ea_gain"):
             + "alter @v.xdut.vjoint[acmag] = 0\n")
 
 
-def entry_control(values, vdd):
-    """Three timed entries from regulation at code 0: at the raw offset, with the sense voltage's
-    fall while hold pulls the sink gate down, and at the two least settings above zero, the second
-    long enough for the detector to flip."""
-    first, second = entry_settings(values)
+def entry_control(vdd, fingers, vos):
+    """A timed entry from regulation at code 0, with a bench offset that cancels the raw offset, so
+    that the output shows its own recovery, and the sense voltage's fall while hold pulls the sink
+    gate down."""
     offset = "v(xdut.xcore.kh) - v(xdut.xcore.vdim)"
-    lines = [setting_lines((0, 0), vdd), "op\n", measure("zero_offset", offset, "_v"),
+    lines = [offset_lines(fingers, vos), setting_lines((0, 0), vdd), "op\n", measure("zero_offset", offset, "_v"),
              f"alter @{SEQUENCER}.vcal[pulse] = [ 0 {vdd} 100n 5n 5n 10u 20u ]\n",
              f"alter @{SEQUENCER}.vhold[pulse] = [ 0 {vdd} 100n 5n 5n 10u 20u ]\n",
              f"tran 5n {RECOVERY_S[-1] + 0.2e-6:.3g} 0 5n\n",
@@ -372,34 +333,19 @@ def entry_control(values, vdd):
              "meas tran sense_start find sense at=90n\n",
              "let sense_end = sense_start * exp(-1)\n",
              "meas tran sense_fall when sense=$&sense_end fall=1 td=90n\n",
-             measure("hold_discharge", "sense_fall - hold_at", "_s")]
+             measure("hold_discharge", "sense_fall - hold_at", "_s"),
+             f"let sample_at = entry_at + {ENTRY_LEVEL_S}\n",
+             "meas tran entry_level find v(xdut.xcore.xreg.cmp) at=$&sample_at\n",
+             'echo "entry_level_v = $&entry_level"\n']
     for index, time in enumerate(RECOVERY_S):
         lines += [f"let sample_at = entry_at + {time}\n",
                   f"meas tran zero_{index} find v(xdut.xcore.xreg.cmp) at=$&sample_at\n",
                   f'echo "zero_{index}_v = $&zero_{index}"\n']
-    for name, setting, stop in (("first", first, 0.8e-6), ("second", second, 1.6e-6)):
-        lines += [setting_lines(setting, vdd), "op\n", measure(f"{name}_offset", offset, "_v"),
-                  f"alter @{SEQUENCER}.vcal[pulse] = [ 0 {vdd} 100n 5n 5n 10u 20u ]\n",
-                  f"alter @{SEQUENCER}.vhold[pulse] = [ 0 {vdd} 100n 5n 5n 10u 20u ]\n",
-                  f"tran 5n {stop:.3g} 0 5n\n",
-                  f"meas tran {name}_entry_at when v(xdut.xcore.xreg.cal)={vdd / 2} rise=1\n",
-                  f"let early_at = {name}_entry_at + {RAMP_EARLY_S}\n",
-                  f"let late_at = {name}_entry_at + {RAMP_LATE_S}\n",
-                  f"meas tran {name}_early find v(xdut.xcore.xreg.cmp) at=$&early_at\n",
-                  f"meas tran {name}_late find v(xdut.xcore.xreg.cmp) at=$&late_at\n",
-                  f'echo "{name}_early_v = $&{name}_early"\n',
-                  f'echo "{name}_late_v = $&{name}_late"\n']
-    # the entry kicks the output below the threshold, so the detector's fall after the kick
-    # marks the output crossing it on its way up
-    lines += ["let kick_over = second_entry_at + 200n\n",
-              f"meas tran flip_at when v(xdut.det)={vdd / 2} fall=1 td=$&kick_over\n",
-              "meas tran threshold find v(xdut.xcore.xreg.cmp) at=$&flip_at\n",
-              'echo "detector_threshold_v = $&threshold"\n']
     return "".join(lines)
 
 
 def decision_names(name):
-    return (f"{name}_level_v", f"{name}_first_s", f"{name}_second_s", f"{name}_check_offset_v",
+    return (f"{name}_level_v", f"{name}_first_s", f"{name}_second_s", f"{name}_check_offset_v", f"{name}_threshold_v",
             *((f"{name}_gain",) if name.endswith("outer") else ()))
 
 
@@ -423,8 +369,11 @@ def decision_control(name, side, values, raw, vos_change, fingers, vdd):
                   f"td={SWITCH_AT_S + EDGE_S:.3g}\n",
                   measure(label, f"{label}_flip - {SWITCH_AT_S + EDGE_S / 2:.4g}", "_s")]
         if index == 0:
+            # the output where the detector flips is the detector's threshold
             lines.append(f"meas tran {name}_level find v(xdut.xcore.xreg.cmp) at=0\n"
-                         f'echo "{name}_level_v = $&{name}_level"\n')
+                         f'echo "{name}_level_v = $&{name}_level"\n'
+                         f"meas tran {name}_threshold find v(xdut.xcore.xreg.cmp) at=$&{label}_flip\n"
+                         f'echo "{name}_threshold_v = $&{name}_threshold"\n')
     return "".join(lines), (far, first, second)
 
 
@@ -573,7 +522,8 @@ def model_parameters(folder, header, netlist, vdd, fingers):
         values[name] = steps[name]
 
     decisions = decision_offsets(values)
-    control, applied, codes = [entry_control(values, vdd)], 0.0, {}
+    applied = -values["raw_offset_v"] / raw_slope(values)
+    control, codes = [entry_control(vdd, fingers, applied)], {}
     for name, (side, raw, vos) in decisions.items():
         lines, codes[name] = decision_control(name, side, values, raw, vos - applied, fingers, vdd)
         control.append(lines)
@@ -582,16 +532,10 @@ def model_parameters(folder, header, netlist, vdd, fingers):
     entry = figures(spice(folder, "model_entry", channel_deck(header, netlist, folder, "channel model: calibration",
                                                              "".join(control), ENTRY_SAVES)), names)
 
-    # the high level near code 0 bounds the entries
-    high = entry["down_inner_level_v"]
-    values["integration_rate"], values["entry_delay_s"], values["entry_level_v"] = ramp(entry, high)
-    for index, level in enumerate(recovery(entry, values["integration_rate"], values["entry_delay_s"],
-                                           values["entry_level_v"], high)):
-        values[f"recovery{index}_v"] = level
-        values[f"recovery{index}_s"] = RECOVERY_S[index]
-    values["detector_threshold_v"] = entry["detector_threshold_v"]
+    # the inner decisions cross the threshold both ways, so the detector's own delay cancels
+    values["detector_threshold_v"] = (entry["up_inner_threshold_v"] + entry["down_inner_threshold_v"]) / 2
     values["hold_discharge_s"] = entry["hold_discharge_s"]
-    own = values[f"recovery{len(RECOVERY_S) - 1}_v"]
+    values["entry_level_v"] = entry["entry_level_v"]
 
     # the model's offset at each first near code is made the one measured there: the outer decisions
     # give each side's bow, and the inner ones their raw offsets
@@ -606,18 +550,38 @@ def model_parameters(folder, header, netlist, vdd, fingers):
         raw = decisions[name][1]
         values[raw] += entry[f"{name}_check_offset_v"] - trim_offset(values, codes[name][1], 0, raw)
 
+    # the decisions are fitted around the output's own level, and the entry at code 0, which decides
+    # upwards as the up side's inner decision does, takes that decision's rate and dead time; the two
+    # depend on each other, and a second pass settles them
+    own = entry[f"zero_{len(RECOVERY_S) - 1}_v"]
+    for _ in range(2):
+        fits = decision_fits(entry, values, decisions, codes, own)
+        values["integration_rate"], values["entry_delay_s"] = fits["up_inner"]
+        recovered = recovery(entry, values["integration_rate"], values["entry_delay_s"], values["ea_gain"],
+                             entry["up_inner_level_v"], entry["down_inner_level_v"])
+        own = recovered[-1]
+    for index, level in enumerate(recovered):
+        values[f"recovery{index}_v"] = level
+        values[f"recovery{index}_s"] = RECOVERY_S[index]
+    for name, (rate, delay) in decision_fits(entry, values, decisions, codes, own).items():
+        values[f"{name}_code"] = abs(codes[name][1])
+        values[f"{name}_level_v"] = entry[f"{name}_level_v"]
+        values[f"{name}_rate"] = rate
+        values[f"{name}_delay_s"] = delay
+    return values
+
+
+def decision_fits(entry, values, decisions, codes, own):
+    """Each decision's rate and dead time, with the gain taken along the code to the side's outer one."""
+    fits = {}
     for name, (side, raw, _) in decisions.items():
         _, first, second = codes[name]
         gain = values["ea_gain"] + (values[f"{side}_outer_gain"] - values["ea_gain"]) * abs(first) / abs(
             codes[f"{side}_outer"][1])
         offsets = (trim_offset(values, first, 0, raw), trim_offset(values, second, 0, raw))
-        rate, delay = decision_fit(entry[f"{name}_level_v"], values["detector_threshold_v"], own, gain, offsets,
-                                   (entry[f"{name}_first_s"], entry[f"{name}_second_s"]))
-        values[f"{name}_code"] = abs(first)
-        values[f"{name}_level_v"] = entry[f"{name}_level_v"]
-        values[f"{name}_rate"] = rate
-        values[f"{name}_delay_s"] = delay
-    return values
+        fits[name] = decision_fit(entry[f"{name}_level_v"], values["detector_threshold_v"], own, gain, offsets,
+                                  (entry[f"{name}_first_s"], entry[f"{name}_second_s"]))
+    return fits
 
 
 def calibrations(folder, header, netlist, parameter_file, fingers):

@@ -85,14 +85,6 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(model_bench.trim_offset(values, 16, 0), 1e-3 + 8e-3 + 0.1e-3 * (16 / 31) ** 3)
         self.assertAlmostEqual(model_bench.trim_offset(values, 2, 0, "other_raw_v"), -12e-3 + 1e-3 + 0.1e-3 * (2 / 31) ** 3)
 
-    def test_entry_settings_smallest_positive_then_next(self):
-        values = model_bench.step_parameters(self.steps())
-        first, second = model_bench.entry_settings(values)
-        # -2 with the half cell up leaves 1 - 1.2 + 0.25 = 0.05 mV; -1 with it down leaves 0.15 mV,
-        # within 0.6 of a half step, so the second is -1 alone at 0.4 mV
-        self.assertEqual(first, (-2, 1))
-        self.assertEqual(second, (-1, 0))
-
     def test_setting_lines(self):
         lines = model_bench.setting_lines((-5, 1), 1.8, cal=True).splitlines()
         self.assertIn("alter @v.xdut.xseq.vpol[dc] = 1.8", lines)
@@ -246,54 +238,39 @@ class Decks(unittest.TestCase):
         self.assertIn("save v(xdut.out)\nop\n.endc", deck)
 
 
-class Ramp(unittest.TestCase):
-    def entry(self, rate=3e9, delay=0.25e-6, level=0.5, first=0.1e-3, second=0.35e-3):
-        def at(offset, time):
-            return level + rate * offset * (time - delay)
-        return {
-            "first_offset_v": first, "second_offset_v": second,
-            "first_early_v": at(first, 0.3e-6), "first_late_v": at(first, 0.6e-6),
-            "second_early_v": at(second, 0.3e-6), "second_late_v": at(second, 0.6e-6),
-        }
+class Recovery(unittest.TestCase):
+    def entry(self, offset, samples, level=1.05):
+        return {"zero_offset_v": offset, "entry_level_v": level,
+                **{f"zero_{index}_v": sample for index, sample in enumerate(samples)}}
 
-    def test_known_ramp(self):
-        rate, delay, level = model_bench.ramp(self.entry(), 1.4)
-        self.assertAlmostEqual(rate / 3e9, 1, places=6)
-        self.assertAlmostEqual(delay / 0.25e-6, 1, places=6)
-        self.assertAlmostEqual(level, 0.5, places=6)
+    def test_less_the_models_response_to_the_offset_left(self):
+        samples = (0.98, 0.86, 0.80, 0.79)
+        found = model_bench.recovery(self.entry(2e-6, samples), 3e9, 25e-9, 1e5, 0.7, 0.9)
+        for sample, time, value in zip(samples, model_bench.RECOVERY_S, found):
+            driven = 1e5 * 2e-6 * (1 - math.exp(-(time - 25e-9) * 3e9 / 1e5))
+            self.assertAlmostEqual(value, sample - driven)
+        # 0.2 V of target on a 33 us pole: close to rate x offset x time early, 1.65 mV at 0.3 us,
+        # and 11.5 mV at 2 us
+        self.assertAlmostEqual(samples[0] - found[0], 1.65e-3, delta=0.05e-3)
+        self.assertAlmostEqual(samples[3] - found[3], 11.5e-3, delta=0.1e-3)
 
-    def test_other_ramp(self):
-        rate, delay, level = model_bench.ramp(self.entry(rate=1.5e9, delay=0.1e-6, level=0.42), 1.4)
-        self.assertAlmostEqual(rate / 1.5e9, 1, places=6)
-        self.assertAlmostEqual(level, 0.42, places=6)
+    def test_other_sign_adds(self):
+        found = model_bench.recovery(self.entry(-2e-6, (0.98, 0.86, 0.80, 0.79)), 3e9, 25e-9, 1e5, 0.7, 0.9)
+        self.assertGreater(found[3], 0.79)
 
-    def test_offsets_swapped_fail(self):
-        entry = self.entry()
-        entry["first_offset_v"], entry["second_offset_v"] = entry["second_offset_v"], entry["first_offset_v"]
-        with self.assertRaises(model_bench.BenchError):
-            model_bench.ramp(entry, 1.4)
+    def test_settled_at_either_clamp_holds_the_entry_level(self):
+        self.assertEqual(model_bench.recovery(self.entry(1e-3, (0.98, 0.9, 0.89, 0.89)), 3e9, 25e-9, 1e5, 0.7, 0.9),
+                         [1.05] * 4)
+        self.assertEqual(model_bench.recovery(self.entry(-1e-3, (0.8, 0.72, 0.71, 0.71)), 3e9, 25e-9, 1e5, 0.7, 0.9),
+                         [1.05] * 4)
 
-    def test_measured_high_level_bounds_the_samples(self):
-        # the faster entry reaches 0.87 V at 0.6 us
-        model_bench.ramp(self.entry(), 0.95)
-        with self.assertRaises(model_bench.BenchError):
-            model_bench.ramp(self.entry(), 0.9)
 
-    def test_recovery_less_the_driven_part(self):
-        entry = {"zero_offset_v": 0.1e-3, "zero_0_v": 0.45, "zero_1_v": 0.55, "zero_2_v": 0.65, "zero_3_v": 0.95}
-        found = model_bench.recovery(entry, 3e9, 0.25e-6, 0.5, 1.4)
-        for sample, time, value in zip((0.45, 0.55, 0.65, 0.95), model_bench.RECOVERY_S, found):
-            self.assertAlmostEqual(value, sample - 3e9 * 0.1e-3 * max(0.0, time - 0.25e-6))
-
-    def test_recovery_held_near_the_high_level_or_far_below_zero(self):
-        entry = {"zero_offset_v": 0.1e-3, "zero_0_v": 0.45, "zero_1_v": 0.55, "zero_2_v": 0.65, "zero_3_v": 1.36}
-        self.assertEqual(model_bench.recovery(entry, 3e9, 0.25e-6, 0.5, 1.4), [0.5] * 4)
-        entry = {"zero_offset_v": -0.2e-3, "zero_0_v": 0.45, "zero_1_v": 0.44, "zero_2_v": 0.44, "zero_3_v": 0.44}
-        self.assertEqual(model_bench.recovery(entry, 3e9, 0.25e-6, 0.5, 1.4), [0.5] * 4)
-
-    def test_saturated_entry_fails(self):
-        with self.assertRaises(model_bench.BenchError):
-            model_bench.ramp(self.entry(rate=2e10), 1.4)
+class Entry(unittest.TestCase):
+    def test_bench_offset_before_the_entry(self):
+        lines = model_bench.entry_control(1.8, [("x42", "sky130_fd_pr__pfet_01v8_lvt")], -0.5e-3).splitlines()
+        self.assertEqual(lines[0], "let delvto_new = @m.xdut.xcore.xreg.xea.x42.msky130_fd_pr__pfet_01v8_lvt[delvto] - -0.0005")
+        self.assertLess(lines.index("op"), lines.index("alter @v.xdut.xseq.vcal[pulse] = [ 0 1.8 100n 5n 5n 10u 20u ]"))
+        self.assertTrue(any(line.startswith("meas tran entry_level find v(xdut.xcore.xreg.cmp)") for line in lines))
 
 
 class Reach(unittest.TestCase):
