@@ -49,10 +49,12 @@ STEP_SETTINGS = {
 STEP_FIGURES = (*(f"offset_{label}_v" for label in STEP_SETTINGS), "gate_v", "loop_bandwidth_hz",
                 "filter_ref_v", "filter_mid_offset_v", "filter_vdim_offset_v",
                 "filter_hm_re", "filter_hm_im", "filter_hv_re", "filter_hv_im",
-                "filter_current_re", "filter_current_im", "ea_gain",
+                "filter_current_re", "filter_current_im",
                 *(f"raw_offset_{name}_v" for name in INJECTED))
 FILTER_HZ = 100
-GAIN_HZ = 10
+# the gain at cmp in calibration is read this far either side of the offset's balance, inside the
+# clamps' window
+GAIN_DELTA_V = 20e-6
 STEP_SAVES = ("v(xdut.xcore.kh)", "v(xdut.xcore.vdim)", "v(xdut.gate)", "v(xdut.out)", "v(vref)", "v(vrefn)",
               "v(xdut.xcore.xd2v.mid)", "i(vrefsrc)")
 ENTRY_SAVES = ("v(xdut.xcore.kh)", "v(xdut.xcore.vdim)", "v(vrefn)", "v(xdut.out)", "v(xdut.xcore.xreg.cmp)",
@@ -63,7 +65,7 @@ ENTRY_SAVES = ("v(xdut.xcore.kh)", "v(xdut.xcore.vdim)", "v(vrefn)", "v(xdut.out
 RECOVERY_S = (0.3e-6, 0.6e-6, 1.0e-6, 2.0e-6)
 RECOVERY_DRIVEN_V = 0.3
 HIGH_MARGIN_V = 0.05
-ENTRY_FIGURES = ("entry_level_v", "zero_offset_v", "hold_discharge_s",
+ENTRY_FIGURES = ("entry_level_v", "zero_offset_v", "hold_discharge_s", "entry_gain", "entry_center_v",
                  *(f"zero_{index}_v" for index in range(len(RECOVERY_S))))
 SEQUENCER = "v.xdut.xseq"
 
@@ -299,8 +301,7 @@ def step_control(vdd, fingers):
               measure("filter_hv_re", "real(hv)", ""), measure("filter_hv_im", "imag(hv)", ""),
               measure("filter_current_re", "real(current)", ""),
               measure("filter_current_im", "imag(current)", ""),
-              "alter @vrefsrc[acmag] = 0\n",
-              gain_lines()]
+              "alter @vrefsrc[acmag] = 0\n"]
     # raw offsets with the bench offset on the input pair, which is then taken off again
     applied = 0.0
     for name, vos in INJECTED.items():
@@ -310,15 +311,25 @@ def step_control(vdd, fingers):
     return "".join(lines)
 
 
-def gain_lines(name="ea_gain"):
-    """The amplifier's loaded gain at GAIN_HZ, driven at the sink gate through the probe at the joint."""
-    return ("alter @v.xdut.vjoint[acmag] = 1\n"
-            f"ac lin 1 {GAIN_HZ} {GAIN_HZ}\n"
-            + measure(name, "mag(v(xdut.out) / (v(xdut.xcore.kh) - v(xdut.xcore.vdim)))", "")
-            + "alter @v.xdut.vjoint[acmag] = 0\n")
+def cal_gain_lines(name, setting, fingers, vdd, slope, balance=None):
+    """The gain at cmp in calibration at a trim setting, from operating points GAIN_DELTA_V below and
+    above the offset's balance, reached by the bench offset and then taken back. balance names the
+    control vector that holds the setting's offset in regulation, or is None where it is near zero."""
+    start = f"(-{balance} - {GAIN_DELTA_V}) / {slope}" if balance else f"{-GAIN_DELTA_V / slope}"
+    cmp = "v(xdut.xcore.xreg.cmp)"
+    return "".join([
+        setting_lines(setting, vdd, cal=True),
+        f"let gain_start = {start}\n", 'set gain_start = "$&gain_start"\n',
+        offset_lines(fingers, "gain_start"), "op\n",
+        f"let below = {cmp}\n", 'set below = "$&below"\n',
+        offset_lines(fingers, 2 * GAIN_DELTA_V / slope), "op\n",
+        measure(f"{name}_gain", f"({cmp} - $below) / {2 * GAIN_DELTA_V}", ""),
+        measure(f"{name}_center", f"({cmp} + $below) / 2", "_v"),
+        f"let gain_back = -$gain_start - {2 * GAIN_DELTA_V / slope}\n", 'set gain_back = "$&gain_back"\n',
+        offset_lines(fingers, "gain_back")])
 
 
-def entry_control(vdd, fingers, vos):
+def entry_control(vdd, fingers, vos, slope):
     """A timed entry from regulation at code 0, with a bench offset that cancels the raw offset, so
     that the output shows its own recovery, and the sense voltage's fall while hold pulls the sink
     gate down."""
@@ -341,17 +352,18 @@ def entry_control(vdd, fingers, vos):
         lines += [f"let sample_at = entry_at + {time}\n",
                   f"meas tran zero_{index} find v(xdut.xcore.xreg.cmp) at=$&sample_at\n",
                   f'echo "zero_{index}_v = $&zero_{index}"\n']
+    lines.append(cal_gain_lines("entry", (0, 0), fingers, vdd, slope))
     return "".join(lines)
 
 
 def decision_names(name):
     return (f"{name}_level_v", f"{name}_first_s", f"{name}_second_s", f"{name}_check_offset_v", f"{name}_threshold_v",
-            *((f"{name}_gain",) if name.endswith("outer") else ()))
+            *((f"{name}_gain", f"{name}_center_v") if name.endswith("outer") else ()))
 
 
 def decision_control(name, side, values, raw, vos_change, fingers, vdd):
     """One side's decision at a bench offset: the offset at the first near code, and for the outer
-    decision the loaded gain there, then two steps from the far code's level in calibration to the
+    decision the gain at cmp in calibration there, then two steps from the far code's level in calibration to the
     two near codes, each timed from the step to the detector's flip."""
     far, first, second = decision_codes(values, side, raw)
     offset = "v(xdut.xcore.kh) - v(xdut.xcore.vdim)"
@@ -360,7 +372,7 @@ def decision_control(name, side, values, raw, vos_change, fingers, vdd):
              switch_lines((first, 0), (first, 0), vdd, 0, cal=False), "op\n",
              measure(f"{name}_check_offset", offset, "_v")]
     if name.endswith("outer"):
-        lines.append(gain_lines(f"{name}_gain"))
+        lines.append(cal_gain_lines(name, (first, 0), fingers, vdd, raw_slope(values), f"{name}_check_offset"))
     for index, near in enumerate((first, second)):
         label = f"{name}_{('first', 'second')[index]}"
         lines += [switch_lines((far, 0), (near, 0), vdd, SWITCH_AT_S),
@@ -518,12 +530,12 @@ def model_parameters(folder, header, netlist, vdd, fingers):
                     STEP_FIGURES)
     values = filter_parameters(steps)
     values.update(step_parameters(steps))
-    for name in ("gate_v", "loop_bandwidth_hz", "ea_gain", *(f"raw_offset_{name}_v" for name in INJECTED)):
+    for name in ("gate_v", "loop_bandwidth_hz", *(f"raw_offset_{name}_v" for name in INJECTED)):
         values[name] = steps[name]
 
     decisions = decision_offsets(values)
     applied = -values["raw_offset_v"] / raw_slope(values)
-    control, codes = [entry_control(vdd, fingers, applied)], {}
+    control, codes = [entry_control(vdd, fingers, applied, raw_slope(values))], {}
     for name, (side, raw, vos) in decisions.items():
         lines, codes[name] = decision_control(name, side, values, raw, vos - applied, fingers, vdd)
         control.append(lines)
@@ -536,6 +548,7 @@ def model_parameters(folder, header, netlist, vdd, fingers):
     values["detector_threshold_v"] = (entry["up_inner_threshold_v"] + entry["down_inner_threshold_v"]) / 2
     values["hold_discharge_s"] = entry["hold_discharge_s"]
     values["entry_level_v"] = entry["entry_level_v"]
+    values["ea_gain"] = cal_gain(entry, "entry")
 
     # the model's offset at each first near code is made the one measured there: the outer decisions
     # give each side's bow, and the inner ones their raw offsets
@@ -544,7 +557,7 @@ def model_parameters(folder, header, netlist, vdd, fingers):
         first = codes[name][1]
         bowless = trim_offset({**values, f"{side}_bow_v": 0.0}, first, 0, decisions[name][1])
         values[f"{side}_bow_v"] = (entry[f"{name}_check_offset_v"] - bowless) / (abs(first) / FULL_CODE) ** 3
-        values[f"{side}_outer_gain"] = entry[f"{name}_gain"]
+        values[f"{side}_outer_gain"] = cal_gain(entry, name)
     for side in SIDES:
         name = f"{side}_inner"
         raw = decisions[name][1]
@@ -569,6 +582,14 @@ def model_parameters(folder, header, netlist, vdd, fingers):
         values[f"{name}_rate"] = rate
         values[f"{name}_delay_s"] = delay
     return values
+
+
+def cal_gain(entry, name):
+    """The gain at cmp in calibration; an output that does not move with the offset fails."""
+    gain = entry[f"{name}_gain"]
+    if gain <= 0:
+        raise BenchError(f"{name}: the output in calibration does not rise with the offset (gain {gain:.4g})")
+    return gain
 
 
 def decision_fits(entry, values, decisions, codes, own):

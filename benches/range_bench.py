@@ -62,11 +62,13 @@ def input_fingers(netlist, gate="inp"):
 
 def offset_lines(fingers, vos_v):
     """Control lines that move each finger's own threshold shift so that kh settles vos above vdim:
-    a more negative delvto makes the inp-side pfets weaker."""
+    a more negative delvto makes the inp-side pfets weaker. vos is a number in volts, or the name of
+    a control variable that holds one."""
+    amount = f"{vos_v:.6g}" if isinstance(vos_v, (int, float)) else f"${vos_v}"
     lines = []
     for instance, model in fingers:
         device = f"@m.{AMPLIFIER}.{instance}.m{model}[delvto]".lower()
-        lines += [f"let delvto_new = {device} - {vos_v:.6g}\n", f"alter {device} = $&delvto_new\n"]
+        lines += [f"let delvto_new = {device} - {amount}\n", f"alter {device} = $&delvto_new\n"]
     return "".join(lines)
 
 

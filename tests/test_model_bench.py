@@ -265,9 +265,38 @@ class Recovery(unittest.TestCase):
                          [1.05] * 4)
 
 
+class CalGain(unittest.TestCase):
+    FINGERS = [("x42", "sky130_fd_pr__pfet_01v8_lvt")]
+    DEVICE = "@m.xdut.xcore.xreg.xea.x42.msky130_fd_pr__pfet_01v8_lvt[delvto]"
+
+    def test_two_points_about_balance_and_back(self):
+        lines = model_bench.cal_gain_lines("up_outer", (23, 0), self.FINGERS, 1.8, 0.9, "up_outer_check_offset")
+        lines = lines.splitlines()
+        self.assertIn("alter @v.xdut.xseq.vcal[dc] = 1.8", lines)
+        self.assertIn(f"let gain_start = (-up_outer_check_offset - {model_bench.GAIN_DELTA_V}) / 0.9", lines)
+        self.assertIn(f"let delvto_new = {self.DEVICE} - $gain_start", lines)
+        # the second point lies twice the step above the first, in bench offset per the raw slope
+        self.assertIn(f"let delvto_new = {self.DEVICE} - {2 * model_bench.GAIN_DELTA_V / 0.9:.6g}", lines)
+        self.assertIn(f"let gain_back = -$gain_start - {2 * model_bench.GAIN_DELTA_V / 0.9}", lines)
+        self.assertIn(f"let delvto_new = {self.DEVICE} - $gain_back", lines)
+        self.assertEqual(lines.count("op"), 2)
+        self.assertIn(f"let up_outer_gain = (v(xdut.xcore.xreg.cmp) - $below) / {2 * model_bench.GAIN_DELTA_V}", lines)
+
+    def test_near_zero_balance_takes_a_number(self):
+        lines = model_bench.cal_gain_lines("entry", (0, 0), self.FINGERS, 1.8, 0.8).splitlines()
+        self.assertIn(f"let gain_start = {-model_bench.GAIN_DELTA_V / 0.8}", lines)
+
+    def test_output_that_falls_with_the_offset_fails(self):
+        self.assertEqual(model_bench.cal_gain({"entry_gain": 1500.0}, "entry"), 1500.0)
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.cal_gain({"entry_gain": -20.0}, "entry")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.cal_gain({"entry_gain": 0.0}, "entry")
+
+
 class Entry(unittest.TestCase):
     def test_bench_offset_before_the_entry(self):
-        lines = model_bench.entry_control(1.8, [("x42", "sky130_fd_pr__pfet_01v8_lvt")], -0.5e-3).splitlines()
+        lines = model_bench.entry_control(1.8, [("x42", "sky130_fd_pr__pfet_01v8_lvt")], -0.5e-3, 0.9).splitlines()
         self.assertEqual(lines[0], "let delvto_new = @m.xdut.xcore.xreg.xea.x42.msky130_fd_pr__pfet_01v8_lvt[delvto] - -0.0005")
         self.assertLess(lines.index("op"), lines.index("alter @v.xdut.xseq.vcal[pulse] = [ 0 1.8 100n 5n 5n 10u 20u ]"))
         self.assertTrue(any(line.startswith("meas tran entry_level find v(xdut.xcore.xreg.cmp)") for line in lines))

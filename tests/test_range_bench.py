@@ -39,6 +39,10 @@ class OffsetLines(unittest.TestCase):
         device = "@m.xdut.xcore.xreg.xea.x42.msky130_fd_pr__pfet_01v8_lvt[delvto]"
         self.assertEqual(text.splitlines(), [f"let delvto_new = {device} - 0.013", f"alter {device} = $&delvto_new"])
 
+    def test_amount_from_a_control_variable(self):
+        text = range_bench.offset_lines([("x7", "sky130_fd_pr__pfet_01v8_lvt")], "shift")
+        self.assertIn("let delvto_new = @m.xdut.xcore.xreg.xea.x7.msky130_fd_pr__pfet_01v8_lvt[delvto] - $shift", text)
+
     def test_one_pair_of_lines_a_finger(self):
         text = range_bench.offset_lines([("x1", "m"), ("x2", "m"), ("x3", "m")], -7e-3)
         self.assertEqual(len(text.splitlines()), 6)
