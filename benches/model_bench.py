@@ -52,9 +52,10 @@ STEP_FIGURES = (*(f"offset_{label}_v" for label in STEP_SETTINGS), "gate_v", "lo
                 "filter_current_re", "filter_current_im",
                 *(f"raw_offset_{name}_v" for name in INJECTED))
 FILTER_HZ = 100
-# the gain at cmp in calibration is read this far either side of the offset's balance, inside the
-# clamps' window
-GAIN_DELTA_V = 20e-6
+# the output in calibration is read at these offsets about the offset's balance, which span the
+# detector's threshold inside the clamps' window; the model takes the slope where the output crosses
+# the threshold, and the own level on that tangent, so that it flips where the transistors do
+TRANSFER_V = (-120e-6, -40e-6, 40e-6, 120e-6)
 STEP_SAVES = ("v(xdut.xcore.kh)", "v(xdut.xcore.vdim)", "v(xdut.gate)", "v(xdut.out)", "v(vref)", "v(vrefn)",
               "v(xdut.xcore.xd2v.mid)", "i(vrefsrc)")
 ENTRY_SAVES = ("v(xdut.xcore.kh)", "v(xdut.xcore.vdim)", "v(vrefn)", "v(xdut.out)", "v(xdut.xcore.xreg.cmp)",
@@ -65,7 +66,8 @@ ENTRY_SAVES = ("v(xdut.xcore.kh)", "v(xdut.xcore.vdim)", "v(vrefn)", "v(xdut.out
 RECOVERY_S = (0.3e-6, 0.6e-6, 1.0e-6, 2.0e-6)
 RECOVERY_DRIVEN_V = 0.3
 HIGH_MARGIN_V = 0.05
-ENTRY_FIGURES = ("entry_level_v", "zero_offset_v", "hold_discharge_s", "entry_gain", "entry_center_v",
+ENTRY_FIGURES = ("entry_level_v", "zero_offset_v", "hold_discharge_s",
+                 *(f"entry_cmp{index}_v" for index in range(len(TRANSFER_V))),
                  *(f"zero_{index}_v" for index in range(len(RECOVERY_S))))
 SEQUENCER = "v.xdut.xseq"
 
@@ -311,22 +313,38 @@ def step_control(vdd, fingers):
     return "".join(lines)
 
 
-def cal_gain_lines(name, setting, fingers, vdd, slope, balance=None):
-    """The gain at cmp in calibration at a trim setting, from operating points GAIN_DELTA_V below and
-    above the offset's balance, reached by the bench offset and then taken back. balance names the
-    control vector that holds the setting's offset in regulation, or is None where it is near zero."""
-    start = f"(-{balance} - {GAIN_DELTA_V}) / {slope}" if balance else f"{-GAIN_DELTA_V / slope}"
-    cmp = "v(xdut.xcore.xreg.cmp)"
-    return "".join([
-        setting_lines(setting, vdd, cal=True),
-        f"let gain_start = {start}\n", 'set gain_start = "$&gain_start"\n',
-        offset_lines(fingers, "gain_start"), "op\n",
-        f"let below = {cmp}\n", 'set below = "$&below"\n',
-        offset_lines(fingers, 2 * GAIN_DELTA_V / slope), "op\n",
-        measure(f"{name}_gain", f"({cmp} - $below) / {2 * GAIN_DELTA_V}", ""),
-        measure(f"{name}_center", f"({cmp} + $below) / 2", "_v"),
-        f"let gain_back = -$gain_start - {2 * GAIN_DELTA_V / slope}\n", 'set gain_back = "$&gain_back"\n',
-        offset_lines(fingers, "gain_back")])
+def cal_transfer_lines(name, setting, fingers, vdd, slope, balance=None):
+    """The output in calibration at a trim setting, at the offsets TRANSFER_V about the offset's
+    balance, reached by the bench offset and then taken back. balance names the control vector that
+    holds the setting's offset in regulation, or is None where it is near zero."""
+    start = f"(-{balance} + {TRANSFER_V[0]}) / {slope}" if balance else f"{TRANSFER_V[0] / slope}"
+    lines = [setting_lines(setting, vdd, cal=True),
+             f"let transfer_start = {start}\n", 'set transfer_start = "$&transfer_start"\n',
+             offset_lines(fingers, "transfer_start")]
+    for index, offset in enumerate(TRANSFER_V):
+        if index:
+            lines.append(offset_lines(fingers, (offset - TRANSFER_V[index - 1]) / slope))
+        lines += ["op\n", measure(f"{name}_cmp{index}", "v(xdut.xcore.xreg.cmp)", "_v")]
+    lines += [f"let transfer_back = -$transfer_start - {(TRANSFER_V[-1] - TRANSFER_V[0]) / slope}\n",
+              'set transfer_back = "$&transfer_back"\n', offset_lines(fingers, "transfer_back")]
+    return "".join(lines)
+
+
+def transfer_names(name):
+    return tuple(f"{name}_cmp{index}_v" for index in range(len(TRANSFER_V)))
+
+
+def cal_gain(entry, name, threshold):
+    """The gain at cmp in calibration, the slope of the measured output where it crosses the
+    threshold (on the end segment beyond the points), and the offset of that crossing. An output
+    that does not rise with the offset fails."""
+    levels = [entry[figure] for figure in transfer_names(name)]
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise BenchError(f"{name}: the output in calibration does not rise with the offset")
+    index = next((index for index in range(1, len(levels)) if levels[index] >= threshold), len(levels) - 1)
+    low, high = levels[index - 1], levels[index]
+    slope = (high - low) / (TRANSFER_V[index] - TRANSFER_V[index - 1])
+    return slope, TRANSFER_V[index - 1] + (threshold - low) / slope
 
 
 def entry_control(vdd, fingers, vos, slope):
@@ -352,18 +370,18 @@ def entry_control(vdd, fingers, vos, slope):
         lines += [f"let sample_at = entry_at + {time}\n",
                   f"meas tran zero_{index} find v(xdut.xcore.xreg.cmp) at=$&sample_at\n",
                   f'echo "zero_{index}_v = $&zero_{index}"\n']
-    lines.append(cal_gain_lines("entry", (0, 0), fingers, vdd, slope))
+    lines.append(cal_transfer_lines("entry", (0, 0), fingers, vdd, slope))
     return "".join(lines)
 
 
 def decision_names(name):
     return (f"{name}_level_v", f"{name}_first_s", f"{name}_second_s", f"{name}_check_offset_v", f"{name}_threshold_v",
-            *((f"{name}_gain", f"{name}_center_v") if name.endswith("outer") else ()))
+            *(transfer_names(name) if name.endswith("outer") else ()))
 
 
 def decision_control(name, side, values, raw, vos_change, fingers, vdd):
     """One side's decision at a bench offset: the offset at the first near code, and for the outer
-    decision the gain at cmp in calibration there, then two steps from the far code's level in calibration to the
+    decision the output in calibration about the balance there, then two steps from the far code's level in calibration to the
     two near codes, each timed from the step to the detector's flip."""
     far, first, second = decision_codes(values, side, raw)
     offset = "v(xdut.xcore.kh) - v(xdut.xcore.vdim)"
@@ -372,7 +390,7 @@ def decision_control(name, side, values, raw, vos_change, fingers, vdd):
              switch_lines((first, 0), (first, 0), vdd, 0, cal=False), "op\n",
              measure(f"{name}_check_offset", offset, "_v")]
     if name.endswith("outer"):
-        lines.append(cal_gain_lines(name, (first, 0), fingers, vdd, raw_slope(values), f"{name}_check_offset"))
+        lines.append(cal_transfer_lines(name, (first, 0), fingers, vdd, raw_slope(values), f"{name}_check_offset"))
     for index, near in enumerate((first, second)):
         label = f"{name}_{('first', 'second')[index]}"
         lines += [switch_lines((far, 0), (near, 0), vdd, SWITCH_AT_S),
@@ -548,7 +566,6 @@ def model_parameters(folder, header, netlist, vdd, fingers):
     values["detector_threshold_v"] = (entry["up_inner_threshold_v"] + entry["down_inner_threshold_v"]) / 2
     values["hold_discharge_s"] = entry["hold_discharge_s"]
     values["entry_level_v"] = entry["entry_level_v"]
-    values["ea_gain"] = cal_gain(entry, "entry")
 
     # the model's offset at each first near code is made the one measured there: the outer decisions
     # give each side's bow, and the inner ones their raw offsets
@@ -557,22 +574,26 @@ def model_parameters(folder, header, netlist, vdd, fingers):
         first = codes[name][1]
         bowless = trim_offset({**values, f"{side}_bow_v": 0.0}, first, 0, decisions[name][1])
         values[f"{side}_bow_v"] = (entry[f"{name}_check_offset_v"] - bowless) / (abs(first) / FULL_CODE) ** 3
-        values[f"{side}_outer_gain"] = cal_gain(entry, name)
+
     for side in SIDES:
         name = f"{side}_inner"
         raw = decisions[name][1]
         values[raw] += entry[f"{name}_check_offset_v"] - trim_offset(values, codes[name][1], 0, raw)
 
-    # the decisions are fitted around the output's own level, and the entry at code 0, which decides
-    # upwards as the up side's inner decision does, takes that decision's rate and dead time; the two
-    # depend on each other, and a second pass settles them
-    own = entry[f"zero_{len(RECOVERY_S) - 1}_v"]
-    for _ in range(2):
-        fits = decision_fits(entry, values, decisions, codes, own)
-        values["integration_rate"], values["entry_delay_s"] = fits["up_inner"]
-        recovered = recovery(entry, values["integration_rate"], values["entry_delay_s"], values["ea_gain"],
-                             entry["up_inner_level_v"], entry["down_inner_level_v"])
-        own = recovered[-1]
+    # the output's own level is the static one at zero offset on the tangent at code 0, and each
+    # setting's gain is its slope there; the entry at code 0, which decides upwards as the up side's
+    # inner decision does, takes that decision's rate and dead time
+    threshold = values["detector_threshold_v"]
+    values["ea_gain"], crossing = cal_gain(entry, "entry", threshold)
+    own = threshold - values["ea_gain"] * crossing
+    for side in SIDES:
+        values[f"{side}_outer_gain"] = cal_gain(entry, f"{side}_outer", threshold)[0]
+    fits = decision_fits(entry, values, decisions, codes, own)
+    values["integration_rate"], values["entry_delay_s"] = fits["up_inner"]
+    recovered = recovery(entry, values["integration_rate"], values["entry_delay_s"], values["ea_gain"],
+                         entry["up_inner_level_v"], entry["down_inner_level_v"])
+    # the entry's last sample comes 2 us after it, before the output has quite settled
+    recovered = [level + own - recovered[-1] for level in recovered]
     for index, level in enumerate(recovered):
         values[f"recovery{index}_v"] = level
         values[f"recovery{index}_s"] = RECOVERY_S[index]
@@ -582,14 +603,6 @@ def model_parameters(folder, header, netlist, vdd, fingers):
         values[f"{name}_rate"] = rate
         values[f"{name}_delay_s"] = delay
     return values
-
-
-def cal_gain(entry, name):
-    """The gain at cmp in calibration; an output that does not move with the offset fails."""
-    gain = entry[f"{name}_gain"]
-    if gain <= 0:
-        raise BenchError(f"{name}: the output in calibration does not rise with the offset (gain {gain:.4g})")
-    return gain
 
 
 def decision_fits(entry, values, decisions, codes, own):

@@ -131,7 +131,8 @@ code.
      - the loop regulates with code 0, so kh settles within the raw offset of vdim
    * - 9
      - hold pulls the sink gate down and cal shorts the amplifier's inputs at vdim; the output
-       is opened from the gate and drives the detector alone
+       is opened from the gate and drives the detector alone, between two clamps that a replica
+       of the detector centres on the detector's threshold
    * - 10
      - the sign of the offset is registered and sets pol
    * - 11 to 42
@@ -143,6 +144,11 @@ code.
      - cal and hold are cleared and the loop closes
    * - 48
      - done is asserted
+
+The clamps hold the amplifier's output within about 0.15 V of the detector's threshold on
+either side, so a code that takes the offset past balance flips the detector within its 1 us
+step from either direction, and the residual stays within about half a step at every code of
+the trim range. RANGE_DATASHEET
 
 With a 1 MHz clock done rises 48.51 to 48.52 us after en at every corner and sample (cal bench,
 extracted amplifier), against the specification's 80 us.

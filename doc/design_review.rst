@@ -36,7 +36,8 @@ The figures of those runs are in the README.
        when the short closes. Charge drawn from vdim at enable and at each mode change is
        budgeted at 5 fC.
      - Bench dim enables inside the run from the settled filter and prints vdim_step_mv, the
-       change of vdim against kl over two periods from enable.
+       change of vdim against kl from enable to the first period start after the clock stops
+       (100 us at 20 kHz).
    * - R3
      - At 20 mA with cath moving from 0.5 to 5 V the impact-ionisation current (6 to 8% of
        the drain current in the kit's model) leaves through the body to vss and bypasses the
@@ -262,3 +263,116 @@ Changes in the second cut
    * - warlume_ea is drawn (layout/warlume_ea.tcl), and its schematic no longer carries
        estimated wire loads.
      - Every row of signoff/warlume.toml simulates the extracted amplifier.
+
+Review of the finished specification
+------------------------------------
+
+One reviewer read the channel as it signed off, with the amplifier extracted in every bench, and
+the logs of the sign-off run, hunting serious faults between the blocks. Further cases were run
+on the extracted amplifier: 30 seeds at each corner, the clock stopped and en dropped during the
+search, test mode entered while regulating, cathode and supply steps, 100 kHz PWM, zero duty and
+the crossings. The findings below are answered in the order of the work beyond the
+specification. Figures in the last column come from one ``signoff run signoff/warlume.toml``
+with warlume_ea extracted from its layout and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W1
+     - Enable at ff_hot moves vdim by 0.42 to 0.45 mV (vdim_step_mv, no row), about 22 fC on
+       50 pF against the plan's 5 fC, and the step is still there after 20 periods.
+     - serious
+     - Open: the tail node is to be parked near its working level while en is low.
+     - Open. The dim bench prints vdim_step_mv.
+   * - W2
+     - The function rows held the filter through ideal bench switches during the supply ramp,
+       which hid the ramp's coupling into vdim through the input pair's gate-to-well
+       capacitance.
+     - serious
+     - Open: the function rows are to start from a power-on reset at full supply, and a ramp
+       from zero is to be judged on kh against vdim.
+     - Open.
+   * - W3
+     - No transistor calibration had searched beyond code 5. With an offset added to the input
+       pair, ss_cold held -0.55 mV at a raw offset of +12.1 mV (code -23), over the stretch
+       limit.
+     - serious
+     - The cause was not the high codes but the calibration clamps: the high clamp held cmp
+       0.6 V above the detector's threshold at ss_cold, so an offset less than about 0.3 mV
+       past balance did not bring cmp down within the 1 us step, and every positive offset
+       (negative code) could be held one code late. Both clamps now take their bias from a
+       replica of the detector and hold cmp within about 0.15 V of its threshold
+       (doc/failures.rst).
+     - Bench range: a bench offset of -13, -7, 7 and 13 mV on the input pair's inp-side
+       thresholds at every corner, 2 samples (rows range_residual, range_residual_stretch,
+       range_code), and -20 and 20 mV at tt (rows range_full_scale_code, range_full_scale_done,
+       range_full_scale_half). RANGE_FIGURES
+   * - W4
+     - model_agreement compared residuals only at the seed's own offset, where the codes (0 to
+       5) agreed, so it could not fail. ea_gain came from a parts deck with other mismatch, and
+       hold_discharge_s was a typed 100 ns.
+     - moderate
+     - Every parameter comes from the channel's own netlist. The model and the transistors also
+       calibrate with 13 mV added to the inp-side thresholds either way, and each side's level,
+       rate, dead time and gain are measured where a search decides, near code 2 and near code
+       23, and taken along the code.
+     - Rows model_agreement, model_code_difference and model_forced_code, the worst of the
+       seed's own offset and the two injected ones, 4 samples a corner. MODEL_FIGURES
+       tests/test_model_steps.py: a model with nominal 0.5 mV steps misses at every corner,
+       and one with the rates near code 0 at full code holds another code at two recorded runs.
+   * - W5
+     - The booster and DAC reference loops were checked only in regulation. In calibration cmp
+       carries the detector and about 60 fF instead of the 8 pF gate, and the clamps conduct.
+     - serious
+     - The inner bench also runs with cal high, the sink gate held off and cmp held at the
+       detector's own threshold by a searched bench offset at the input gate. A run more than
+       2 mV off the threshold fails.
+     - Rows inner_booster_left, inner_booster_right, inner_booster_output and
+       inner_dac_reference at cal 0 and 1, 1 and 20 mA, every corner. INNER_FIGURES
+   * - W6
+     - At zero duty the string stays lit: 98 uA at ff_hot after calibration.
+     - serious
+     - Open: a dark state once pwm has stayed low for 64 clocks.
+     - Open.
+   * - W7
+     - The dim bench ran the PWM at 20 kHz only, and its 200 mV point at duty 1, so no edge was
+       seen at full scale. The filter's edge errors grow fivefold at 100 kHz.
+     - moderate
+     - The dim bench takes the PWM frequency (pwm_khz, 20 kHz unless a row sets it), so it
+       runs over the specification's range of 20 to 100 kHz.
+     - Rows sense_error_100khz (100 kHz at 10, 100 and 190 mV) and
+       sense_error_full_scale_edges (190 mV at 20 kHz), every corner, 2 samples. DIM_FIGURES
+   * - W8
+     - layout/warlume_ea.tcl routes its nets with a channel router of its own, without regard
+       to the symmetry of fl and fr or of inp and ing.
+     - moderate
+     - Open: the wires are to be drawn where the floorplan puts them, the differential nets as
+       mirrored pairs.
+     - Open.
+
+Changes after the review of the finished specification
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - change
+     - reason
+   * - A replica of the detector (a nand2_1 with its input on its output, gated by cal like the
+       detector) drives the amplifier's new pin vth. Diodes stacked on vth bias the gates of both
+       calibration clamps, and the low clamp is L = 4 um.
+     - W3. The clamps hold cmp within about 0.15 V of the detector's threshold at every corner,
+       and carry a few nA at the threshold itself.
+   * - gp, the high clamp's bias, is held at vss outside calibration, with its diode opened from
+       vth.
+     - The clamp is in place 0.8 us after entry, before the sign is read.
+   * - The cal bench reads the residual from 52 to 57 us and the raw offset from 63 to 68 us.
+     - The loop settles within about 1.5 us of the release and of the forced code, and the run
+       is 24 us shorter.

@@ -196,9 +196,15 @@ Late flips from the calibration high level
    detector (about 30 mV) then moved the flip by 0.1 mV (tt, sample 1). Both clamps now take
    their gates from diodes stacked on the replica (a nand2_1 with its input on its output,
    beside the detector), so they hold cmp within about 0.15 V of the detector's threshold on
-   either side, and carry a few nA at the threshold itself. With the low clamp at L = 1 um it
-   carried 12 nA there (the narrow device's threshold is low), which left the same mismatch
-   term, so it is L = 4 um. Bench range: 0.33 mV worst over the corners and injected offsets.
+   either side, and carry about 1 nA at the threshold itself.
+
+   With both clamps at L = 1 um they carried 8 to 12 nA at the threshold (the narrow devices'
+   thresholds are low), so the window was a load of about 3 Mohm, the gain at cmp in calibration
+   only 500 to 700, and the distance of the detector's threshold from the window's centre (30
+   to 47 mV at ff_hot) moved the flip by 45 to 90 uV. Near that point the output approached its
+   level with a time constant of about 0.45 us, and the model held another code than the
+   transistors where a code lay within 15 uV of it (ff_hot, samples 1 and 2, +13 mV). The low
+   clamp is now L = 8 um and the high one L = 4 um.
 
 High clamp late after entry
    The high clamp's gate bias gp sat one diode below vdd outside calibration, where the
@@ -347,3 +353,22 @@ Model parameters from other runs
    a typed 100 ns, where the sense voltage falls to 1/e in 2 ns once hold rises at tt. Both,
    and the filter with the amplifier input's leakage on vdim, now come from the channel's
    netlist.
+
+Model's entry on the centred clamps
+   With the clamps centred on the detector's threshold, the entry no longer kicks cmp below the
+   threshold, so the model bench found no detector fall to read the threshold at, and two
+   entries at small offsets no longer ramped apart (both fell with the clamps' settling). The
+   threshold is now read where the detector flips in the inner decisions, the entry is taken at
+   an offset that the bench offset cancels, and its rate and dead time are those of the up
+   side's inner decision. The loaded gain in regulation (about 1e5) then gave the model a flip
+   point up to 90 uV from the transistors', because in calibration the clamps' window sets the
+   gain. The output in calibration is now measured by operating points at four offsets about
+   balance. A secant from the output's level 2 us after the entry to the threshold gave gains
+   from 1,800 to 32,000 at one part (that level had not quite settled, and the crossing lay within
+   1 uV of zero), and the gain taken along the code turned negative beyond the outer code, so the
+   model's sweep held 4.2 mV at one offset (tt, sample 1). The gain is now the slope where the
+   output crosses the threshold, and the own level lies on that tangent at zero offset.
+   With the window setting the output's dynamics, the rates near code 23 are about 20 % above
+   those near code 2, and a model that takes the rates near code 2 at every code holds the
+   transistors' code at all 30 recorded injected calibrations. tests/test_model_steps.py keeps
+   that case as a listed miss (expected failure).

@@ -70,25 +70,31 @@ bench's input_fingers and offset_lines), so it acts in calibration and regulatio
    * - gate_v, loop_bandwidth_hz
      - The sink gate at code 0, and 0.35 over the 10 to 90 % rise time of kh after one trim step.
    * - ea_gain
-     - The loaded gain at 10 Hz at code 0, driven at the sink gate through the joint's source.
+     - The gain at cmp in calibration at code 0: the output by operating points in calibration at
+       -120, -40, 40 and 120 uV about balance (set by the bench offset), its slope where it
+       crosses the detector's threshold. The own level, on that tangent at zero offset, is the
+       last recovery sample.
    * - filter_r1_ohm, filter_c1_f, filter_r2_ohm, filter_c2_f, filter_leak_mid_a, filter_leak_vdim_a
      - The channel's filter at code 0: both node transfers and the reference's current at
        100 Hz, and the nodes' offsets at the operating point, which include the amplifier
        input's leakage.
-   * - integration_rate, entry_delay_s, entry_level_v
-     - Two calibration entries from regulation at the two least offsets at or above zero. The
-       difference of the two outputs at 0.3 and 0.6 us after the entry gives the rate and the
-       dead time, and the slower entry gives the level the entry leaves.
+   * - integration_rate, entry_delay_s
+     - The up side's inner decision's rate and dead time (below), because the entry at code 0
+       decides upwards near code 0 as that decision does.
+   * - entry_level_v
+     - A calibration entry from regulation at code 0, with a bench offset on the input pair that
+       cancels the raw offset: the output 50 ns after the entry.
    * - recovery0_v to recovery3_v
-     - An entry at code 0, the output at 0.3, 0.6, 1 and 2 us after it, less k e t. The sign
-       decision and the first judged sample fall 1 and 2 us after the entry. Where the raw
-       offset moves this entry by more than 0.3 V, or the entry nears the high level, the level
-       that the entry leaves is held.
+     - The same entry, the output at 0.3, 0.6, 1 and 2 us after it, less the model's response to
+       the offset left (a few uV), moved so that the last equals the own level. The sign decision
+       and the first judged sample fall 1 and 2 us after the entry. Where the entry settles at a
+       clamp, the own level is held.
    * - hold_discharge_s
      - The same entry, the time from hold rising until the sense voltage, pulled off by the sink
        gate's fall, has fallen to 1/e of its value.
    * - detector_threshold_v
-     - The output where the detector falls as the slower entry ramps up.
+     - The output where the detector flips at the first step of the inner decisions, the mean of
+       the up side's rise and the down side's fall.
    * - up_inner_*, up_outer_*, down_inner_*, down_outer_*
      - Each side's decision, at two bench offsets (table below).
    * - up_bow_v, down_bow_v
@@ -99,7 +105,7 @@ A decision is a step of the magnitude, in calibration, from the last code whose 
 the far side of zero (by at least 0.15 mV) to each of the first two codes past zero (the first
 by at least 0.1 mV), as the search makes it. The output's level on the far side is read at the
 start, and the detector's flip is timed from the step. The model's own equation, with the
-recovery's last sample and the gain at that code, is then solved for the rate and the dead time
+own level and the gain at that code, is then solved for the rate and the dead time
 that give both flips, so the model flips exactly where the transistors do at those two offsets.
 A dead time below zero is taken as zero, with the rate that times the first flip. The model's
 offset at the first near code is made the one measured there in regulation: at the outer
@@ -119,7 +125,8 @@ decision through the side's bow, at the inner decision through its raw offset.
    * - up_outer, down_outer
      - −13 mV (up) and +13 mV (down), the injected offsets, where the search decides near
        code 23 with the DAC taking most of the folding current
-     - as above, and _gain (the loaded gain at the first near code)
+     - as above, and _gain (the gain at cmp in calibration at the first near code, measured as
+       for ea_gain)
 
 On each side only the direction that flips the detector is measured: the output rises through
 the threshold on the up side and falls on the down side. The other direction takes the value

@@ -9,27 +9,27 @@ Residual offset over the trim range
 -----------------------------------
 
 The raw offset is swept over 1601 points across the whole trim range of each run, and each point
-is calibrated by the sequencer's RTL against the model. The worst residual is 0.581 mV
+is calibrated by the sequencer's RTL against the model. The worst residual is 0.422 mV
 (ss_cold_sample_1), against the specification's 0.75 mV.
 
 ================ =================== ================== ================
 run              worst residual (mV) at raw offset (mV) range swept (mV)
 ================ =================== ================== ================
-ff_hot           0.396               -1.43              -16.22 to 16.28
-ff_hot_sample_1  0.480               -15.67             -16.95 to 16.72
-ff_hot_sample_2  0.398               3.48               -15.75 to 15.98
-ff_hot_sample_3  0.456               -7.64              -16.18 to 16.02
-ff_hot_sample_4  0.377               0.95               -15.46 to 16.02
-ss_cold          0.474               0.35               -16.68 to 16.83
-ss_cold_sample_1 0.581               4.74               -17.81 to 17.45
-ss_cold_sample_2 0.484               3.49               -16.15 to 16.45
-ss_cold_sample_3 0.484               7.82               -16.72 to 16.55
-ss_cold_sample_4 0.461               0.36               -15.50 to 16.42
-tt               0.419               3.06               -16.44 to 16.53
-tt_sample_1      0.486               0.36               -17.31 to 17.04
-tt_sample_2      0.443               3.49               -15.94 to 16.21
-tt_sample_3      0.444               7.72               -16.41 to 16.26
-tt_sample_4      0.405               0.40               -15.51 to 16.20
+ff_hot           0.315               2.06               -16.22 to 16.28
+ff_hot_sample_1  0.352               -15.58             -16.74 to 16.95
+ff_hot_sample_2  0.303               -7.59              -15.81 to 15.97
+ff_hot_sample_3  0.306               0.48               -15.98 to 15.83
+ff_hot_sample_4  0.323               0.98               -15.73 to 15.83
+ss_cold          0.368               0.46               -16.68 to 16.84
+ss_cold_sample_1 0.422               14.25              -17.34 to 17.83
+ss_cold_sample_2 0.361               0.99               -16.22 to 16.51
+ss_cold_sample_3 0.376               0.44               -16.35 to 16.28
+ss_cold_sample_4 0.370               0.95               -15.95 to 16.12
+tt               0.325               1.55               -16.44 to 16.53
+tt_sample_1      0.352               4.97               -17.02 to 17.34
+tt_sample_2      0.295               1.03               -15.99 to 16.20
+tt_sample_3      0.313               0.48               -16.16 to 16.04
+tt_sample_4      0.344               1.99               -15.84 to 15.97
 ================ =================== ================== ================
 
 Filter ripple
@@ -83,10 +83,10 @@ filter settled, with the parameters of each corner's run without mismatch.
 corner  start           final vdim to 1 mV (ms) to 0.1 mV (ms)
 ======= =============== ========== ============ ==============
 tt      from power-up   100 mV     6.37         9.96
-tt      from power-up   200 mV     7.30         10.42
+tt      from power-up   200 mV     7.30         10.43
 tt      duty 5 to 100 % 200 mV     7.25         10.38
 ss_cold from power-up   100 mV     8.22         12.61
-ss_cold from power-up   200 mV     9.41         13.46
+ss_cold from power-up   200 mV     9.42         13.46
 ss_cold duty 5 to 100 % 200 mV     9.34         13.39
 ff_hot  from power-up   100 mV     4.82         8.01
 ff_hot  from power-up   200 mV     5.49         7.88

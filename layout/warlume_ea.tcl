@@ -34,7 +34,8 @@ set switch_length 0.15
 set inverter_width 0.84
 set input_switch_length 0.5
 set clamp_width 0.42
-set clamp_length 4
+set clamp_length 8
+set high_clamp_length 4
 set clamp_bias_width 3.5
 set clamp_bias_length 1
 set clamp_bias_fingers 2
@@ -646,7 +647,7 @@ lappend mirror \
     [list pfet $top_finger $top_cascode_length $top_cascode_fingers ib2 {tl pm tl}] \
     [list plvt $top_finger $top_cascode_length $top_cascode_fingers gc {tr cmp tr}] \
     [list plvt $pass_p_width $pass_p_length 1 cal {cmp out}] \
-    [list plvt $switch_width $sense_p_length 1 gch {cmp vss}] \
+    [list plvt $switch_width $high_clamp_length 1 gch {cmp vss}] \
     [list plvt $clamp_bias_width $sense_p_length $clamp_bias_fingers gp {vp gp vp}] \
     [list pfet $switch_width $switch_length 1 calb {vth vp}] \
     [list pfet $diode_width $diode_length 1 ib2 {px ib2}] \

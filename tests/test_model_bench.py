@@ -265,33 +265,56 @@ class Recovery(unittest.TestCase):
                          [1.05] * 4)
 
 
-class CalGain(unittest.TestCase):
+class CalTransfer(unittest.TestCase):
     FINGERS = [("x42", "sky130_fd_pr__pfet_01v8_lvt")]
     DEVICE = "@m.xdut.xcore.xreg.xea.x42.msky130_fd_pr__pfet_01v8_lvt[delvto]"
 
-    def test_two_points_about_balance_and_back(self):
-        lines = model_bench.cal_gain_lines("up_outer", (23, 0), self.FINGERS, 1.8, 0.9, "up_outer_check_offset")
-        lines = lines.splitlines()
+    def test_points_about_balance_and_back(self):
+        lines = model_bench.cal_transfer_lines("up_outer", (23, 0), self.FINGERS, 1.8, 0.9,
+                                               "up_outer_check_offset").splitlines()
         self.assertIn("alter @v.xdut.xseq.vcal[dc] = 1.8", lines)
-        self.assertIn(f"let gain_start = (-up_outer_check_offset - {model_bench.GAIN_DELTA_V}) / 0.9", lines)
-        self.assertIn(f"let delvto_new = {self.DEVICE} - $gain_start", lines)
-        # the second point lies twice the step above the first, in bench offset per the raw slope
-        self.assertIn(f"let delvto_new = {self.DEVICE} - {2 * model_bench.GAIN_DELTA_V / 0.9:.6g}", lines)
-        self.assertIn(f"let gain_back = -$gain_start - {2 * model_bench.GAIN_DELTA_V / 0.9}", lines)
-        self.assertIn(f"let delvto_new = {self.DEVICE} - $gain_back", lines)
-        self.assertEqual(lines.count("op"), 2)
-        self.assertIn(f"let up_outer_gain = (v(xdut.xcore.xreg.cmp) - $below) / {2 * model_bench.GAIN_DELTA_V}", lines)
+        self.assertIn(f"let transfer_start = (-up_outer_check_offset + {model_bench.TRANSFER_V[0]}) / 0.9", lines)
+        self.assertIn(f"let delvto_new = {self.DEVICE} - $transfer_start", lines)
+        # each later point is reached by its distance from the one before, per the raw slope
+        step = (model_bench.TRANSFER_V[1] - model_bench.TRANSFER_V[0]) / 0.9
+        self.assertIn(f"let delvto_new = {self.DEVICE} - {step:.6g}", lines)
+        span = (model_bench.TRANSFER_V[-1] - model_bench.TRANSFER_V[0]) / 0.9
+        self.assertIn(f"let transfer_back = -$transfer_start - {span}", lines)
+        self.assertEqual(lines.count("op"), len(model_bench.TRANSFER_V))
+        self.assertIn("let up_outer_cmp3 = v(xdut.xcore.xreg.cmp)", lines)
 
     def test_near_zero_balance_takes_a_number(self):
-        lines = model_bench.cal_gain_lines("entry", (0, 0), self.FINGERS, 1.8, 0.8).splitlines()
-        self.assertIn(f"let gain_start = {-model_bench.GAIN_DELTA_V / 0.8}", lines)
+        lines = model_bench.cal_transfer_lines("entry", (0, 0), self.FINGERS, 1.8, 0.8).splitlines()
+        self.assertIn(f"let transfer_start = {model_bench.TRANSFER_V[0] / 0.8}", lines)
 
-    def test_output_that_falls_with_the_offset_fails(self):
-        self.assertEqual(model_bench.cal_gain({"entry_gain": 1500.0}, "entry"), 1500.0)
+    def transfer(self, levels):
+        return {f"entry_cmp{index}_v": level for index, level in enumerate(levels)}
+
+    def test_slope_and_crossing_on_the_segment_that_holds_the_threshold(self):
+        # 0.83 V lies between 0.82 V at +40 uV and 0.86 V at +120 uV: 0.5 V/mV, crossing at +60 uV
+        entry = self.transfer((0.70, 0.78, 0.82, 0.86))
+        slope, crossing = model_bench.cal_gain(entry, "entry", 0.83)
+        self.assertAlmostEqual(slope, 500.0)
+        self.assertAlmostEqual(crossing, 60e-6)
+        # 0.74 V between -120 and -40 uV: 1 V/mV, crossing at -80 uV
+        slope, crossing = model_bench.cal_gain(entry, "entry", 0.74)
+        self.assertAlmostEqual(slope, 1000.0)
+        self.assertAlmostEqual(crossing, -80e-6)
+
+    def test_threshold_beyond_the_points_extends_the_end_segment(self):
+        entry = self.transfer((0.70, 0.78, 0.82, 0.86))
+        slope, crossing = model_bench.cal_gain(entry, "entry", 0.90)
+        self.assertAlmostEqual(slope, 500.0)
+        self.assertAlmostEqual(crossing, 200e-6)
+        slope, crossing = model_bench.cal_gain(entry, "entry", 0.66)
+        self.assertAlmostEqual(slope, 1000.0)
+        self.assertAlmostEqual(crossing, -160e-6)
+
+    def test_output_that_does_not_rise_fails(self):
         with self.assertRaises(model_bench.BenchError):
-            model_bench.cal_gain({"entry_gain": -20.0}, "entry")
+            model_bench.cal_gain(self.transfer((0.70, 0.78, 0.78, 0.86)), "entry", 0.83)
         with self.assertRaises(model_bench.BenchError):
-            model_bench.cal_gain({"entry_gain": 0.0}, "entry")
+            model_bench.cal_gain(self.transfer((0.86, 0.82, 0.78, 0.70)), "entry", 0.83)
 
 
 class Entry(unittest.TestCase):
