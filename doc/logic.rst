@@ -65,12 +65,15 @@ flip at +1, +4, +9, +15, +16, +23, +31     positive raw offsets, counted down (p
                                            0.5 of the step past the code below
 flip at −1, −3, −12, −15, −16, −27, −31    negative raw offsets, counted up (pol 0), at 0.45 to
                                            0.65 of the step past the code below
-flip at 0, small positive raw              +0.085 mV, which the output shows only between the
-                                           sign edge and the next edge, so pol is 0 and code 0
-                                           already flips
-flip at 0, raw moved after the sign edge   decided on a positive raw, then moved to minus half a
-                                           step 1 ns after the sign edge, so code 0 flips with
-                                           pol 1
+flip at 0, small raw shown late            a raw that the output shows only between the sign
+                                           edge and the next edge, so code 0 already flips;
+                                           its sign follows the output's own level after the
+                                           entry (−0.029 mV and pol 1 at the typical
+                                           parameters, where that level lies above the
+                                           threshold)
+flip at 0, raw moved after the sign edge   decided on a raw that the output shows before the
+                                           sign edge, then moved to half a step the other way
+                                           1 ns after it, so code 0 flips with the other pol
 no flip, just beyond ±31                   half a step beyond the full code on either side, the
                                            half cell set with the held direction
 no flip, far beyond ±31                    ±25 mV
@@ -128,7 +131,7 @@ item                       result
 logic.failures             0 of 200 checks (row logic_bench, limit 0)
 logic.unknown_outputs      0 (row logic_reset, limit 0)
 calibrations               25, every done at edge 48
-largest residual           0.193 mV (flip at 0, small positive raw), of the cases
+largest residual           0.224 mV (flip at 0, small raw shown late), of the cases
                            with a flip
 run time                   about 4 s, of which about 1 s for the reset test
 =========================  =========================================================
@@ -144,12 +147,15 @@ into its own testbench. The counts that each copy must give follow from the case
 copy or input                                   expected
 ==============================================  =============================================
 clean                                           failures = 0, unknown_outputs = 0
-tests/faults/flip_late.patch                    failures = 38: 19 calibrations flip below
-                                                code 31, each fails its held code and residual
+tests/faults/flip_late.patch                    failures = 37: 19 calibrations flip below
+                                                code 31, each fails its held code, and all
+                                                but the late flip at 0 their residual
 DONE_EDGE set to 49                             failures = 25, the done check of every
                                                 calibration
-half cell's direction swapped                   failures = 50: hpol in all 25 calibrations,
-                                                the residual in all 25
+half cell's direction swapped                   failures = 48: hpol in all 25 calibrations,
+                                                the residual in 23 (the late flip at 0 and
+                                                the clock stopped at the flip stay within
+                                                their bounds)
 simulation ended at 100 us                      non-zero exit, no output
 testbench expecting one check more              non-zero exit, no output
 missing parameter file, step_up3_v missing,     non-zero exit, no output
@@ -165,5 +171,5 @@ The planted fault flip_late (tests/faults/flip_late.patch, entry of signoff/warl
 fails = "spec:logic_bench") removes the register that keeps the code sampled with the detector.
 The sequencer then stops counting when the registered flip arrives and holds the code applied at
 that edge, one above the code that flipped. Applied to a scratch worktree and rebuilt with
-``make model rtl``, it gives logic.failures = 38 and leaves logic.unknown_outputs at 0. The
+``make model rtl``, it gives logic.failures = 37 and leaves logic.unknown_outputs at 0. The
 clean tree gives 0 for both.

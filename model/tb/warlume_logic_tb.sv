@@ -134,7 +134,7 @@ module warlume_logic_tb;
 
   // raw offset at which the entry's output crosses the threshold at the given time
   function automatic real crossing_raw(input real since_ns);
-    real low = 0.0;
+    real low = -10e-3;
     real high = 10e-3;
     real middle;
     repeat (60) begin
@@ -442,6 +442,8 @@ module warlume_logic_tb;
   initial begin
     real full_up;
     real full_down;
+    real late;
+    real early;
     bit  detector_moved;
 
     read_parameters();
@@ -472,12 +474,14 @@ module warlume_logic_tb;
     flip_case("flip at -27", 1'b0, 27, 0.65);
     flip_case("flip at -31", 1'b0, 31, 0.5);
 
-    // code 0: a small positive raw that the output has not shown by the sign edge, and a raw
-    // moved below zero just after a positive decision
-    calibrate("flip at 0, small positive raw", crossing_raw(1.5 * PERIOD_NS), crossing_raw(1.5 * PERIOD_NS),
-              0, 1'b0, 0);
-    calibrate("flip at 0, raw moved after the sign edge", crossing_raw(0.5 * PERIOD_NS), step_down[0] / 2.0,
-              1, 1'b1, 0);
+    // code 0: a small raw that the output has not shown by the sign edge, and a raw moved to the
+    // other side of zero just after the decision; the output's own level after the entry, above or
+    // below the threshold, sets the sign of the raw that does this
+    late = crossing_raw(1.5 * PERIOD_NS);
+    calibrate("flip at 0, small raw shown late", late, late, 0, late > 0.0 ? 1'b0 : 1'b1, 0);
+    early = crossing_raw(0.5 * PERIOD_NS);
+    calibrate("flip at 0, raw moved after the sign edge", early,
+              early > 0.0 ? step_down[0] / 2.0 : step_up[0] / 2.0, 1, early > 0.0 ? 1'b1 : 1'b0, 0);
 
     // beyond the trim range
     calibrate("no flip, just beyond +31", -full_down - step_down[0] / 2.0, -full_down - step_down[0] / 2.0,

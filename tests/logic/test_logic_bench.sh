@@ -63,9 +63,10 @@ if [[ ! -s $netlist ]]; then
   exit 1
 fi
 
-# 19 calibrations flip below code 31, and each fails its held code and its residual
+# 19 calibrations flip below code 31, and each fails its held code, and all but the late flip at 0
+# their residual, which one step up from code 0 still keeps within its bound
 if broken flip_late "$root/tests/faults/flip_late.patch" "" ""; then
-  expect "the planted fault flip_late" $'failures = 38\nunknown_outputs = 0' \
+  expect "the planted fault flip_late" $'failures = 37\nunknown_outputs = 0' \
     "$script" "$work/flip_late" "$work/flip_late/logic_tb.vvp" "$parameters" "$netlist"
 else
   echo "test_logic_bench: the flip_late copy did not build"
@@ -82,10 +83,11 @@ else
   misses=$((misses + 1))
 fi
 
-# all 25 calibrations fail hpol, 21 with a flip fail the residual bound and 4 without fail the exact residual
+# all 25 calibrations fail hpol, 19 of the 21 with a flip fail the residual bound and the 4 without
+# fail the exact residual; the late flip at 0 and the clock stopped at the flip stay within their bounds
 if broken half_swapped - 's/(found || flip) ? ~trim_pol : trim_pol;/(found || flip) ? trim_pol : ~trim_pol;/' \
     "the half cell's direction is swapped"; then
-  expect "the half cell swapped" $'failures = 50\nunknown_outputs = 0' \
+  expect "the half cell swapped" $'failures = 48\nunknown_outputs = 0' \
     "$script" "$work/half_swapped" "$work/half_swapped/logic_tb.vvp" "$parameters" "$netlist"
 else
   echo "test_logic_bench: the half_swapped copy did not build"

@@ -158,4 +158,4 @@ The benches on warlume_regulator set the dimming level behind the filter's outpu
 
 The channel benches start the dimming filter from its own settled state: the operating point is taken with the filter driven at its mean, so leakage into mid and vdim is included, and the run starts at the PWM phase where both nodes stand below their means by the same small amount (benches/settled_start.inc). The clock is a pulse train of a set count. The dim bench stops it in its low phase once done is set; the channel and iq benches keep it running.
 
-Planted faults, each a patch in tests/faults applied to a copy: bias_kick_gate (the start-up pull-down's gate on ng, caught by bias_startup), dac_unit_wrong_bit (a bit-4 DAC unit wired to bit 3 in the layout, caught by LVS), dac_unit_to_msb (a bit-3 DAC unit wired to bit 4 in the schematic and the layout alike, caught by model_sweep_residual_typical) and flip_late (the sequencer holds the code applied when the registered flip arrives, one above the code that flipped, caught by logic_bench with 38 failures).
+Planted faults, each a patch in tests/faults applied to a copy: bias_kick_gate (the start-up pull-down's gate on ng, caught by bias_startup), dac_unit_wrong_bit (a bit-4 DAC unit wired to bit 3 in the layout, caught by LVS), dac_unit_to_msb (a bit-3 DAC unit wired to bit 4 in the schematic and the layout alike, caught by model_sweep_residual_typical) and flip_late (the sequencer holds the code applied when the registered flip arrives, one above the code that flipped, caught by logic_bench with 37 failures).
