@@ -75,7 +75,7 @@ Figures of `.ci/run on a clean clone (make check: signoff run signoff/warlume.to
 | residual_offset: residual offset of the drawn amplifier and trim DAC after the calibration search | at most 0.75 mV | 0.27451 mV | ff_hot sample 6 | extracted amplifier |
 <!-- end of results -->
 
-The model rows compare the channel's real-number model (doc/model.rst) with the transistor calibration of the same corner and mismatch sample. The logic rows come from the sequencer's RTL against the model and from its synthesised netlist in Icarus (doc/logic.rst), and the flow rows from the stock OpenROAD flow (doc/flow.rst). The datasheet, doc/datasheet.rst, holds the same table.
+The model rows compare the channel's real-number model (doc/model.rst) with the transistor calibration of the same corner and mismatch sample, at the seed's own offset and with 13 mV injected into the input pair either way, where the search decides near code 23. The logic rows come from the sequencer's RTL against the model and from its synthesised netlist in Icarus (doc/logic.rst), and the flow rows from the stock OpenROAD flow (doc/flow.rst). The datasheet, doc/datasheet.rst, holds the same table.
 
 The drawn amplifier alone, `signoff run signoff/warlume_ea.toml`: zero DRC errors (KLayout deck and Magic's full rules), LVS matched (157 devices, 22 ports), 169.0 × 141.7 µm, 1,705 fF of extracted wiring, and a residual offset after the calibration search of at most 0.275 mV (ff_hot, 8 samples a corner, limit 0.75 mV). Its bench finds the code by operating points, so it sees the DC terms of the residual. The cal bench above sees the dynamic ones as well.
 
@@ -135,7 +135,7 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 | channel | vdd ramp with en high, rst_n released after the ramp, 50% duty from the settled filter | function_tt, function |
 | loop | op and ac on warlume_regulator, loop broken between amplifier and sink gate (Tian's two injections), at trim codes 0 and ±31 | phase_margin, phase_margin_full_code |
 | inner | command bench: each local loop of warlume_ea opened at the gate it drives (benches/inner_loops.py), in regulation (cal 0) and in calibration (cal 1) with the sink gate held off and cmp held at the detector's own threshold | inner_booster_left, inner_booster_right, inner_booster_output, inner_dac_reference |
-| model | command bench: benches/model_bench.py, block runs on the channel's netlist at the corner and seed, the model's calibration, the transistor calibration (benches/cal.sp with code +31 forced afterwards), and the model's sweep of raw offsets | model_agreement, model_code_difference, model_forced_code, model_sweep_residual, model_sweep_residual_typical |
+| model | command bench: benches/model_bench.py, block runs on the channel's netlist at the corner and seed, then the model's and the transistors' calibrations (benches/cal.sp) at the seed's own offset with code +31 forced and with 13 mV added to the input pair's inp-side thresholds either way with the searched side's full-scale code forced, and the model's sweep of raw offsets | model_agreement, model_code_difference, model_forced_code, model_sweep_residual, model_sweep_residual_typical |
 | logic | command bench: benches/logic_bench.sh, the sequencer's RTL in the channel model at the typical parts' parameters (25 calibrations, en and rst_n dropped, the clock stopped, test mode), then benches/logic_reset.sh | logic_bench, logic_reset |
 | flow | command bench: flow/run_flow.sh, the sequencer through the stock flow, then timed at the slow and fast corners with a 5% derate | flow_violations, flow_slack |
 | line | dc on warlume_regulator, cath from 0.5 to 5 V at 20 mA, current read at cath | current_shift |
