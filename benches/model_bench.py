@@ -17,7 +17,7 @@ import re
 import subprocess
 import sys
 
-from range_bench import input_fingers, offset_lines
+from range_bench import BenchError, figures, input_fingers, offset_lines
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"),
@@ -36,7 +36,6 @@ FULL_CODE = 31
 INJECTED = {"minus13": -13e-3, "plus13": 13e-3}
 FORCED_CODES = {"own": FULL_CODE, "minus13": FULL_CODE, "plus13": -FULL_CODE}
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 # trim settings of the step run, each a signed code and a half cell up (+1), down (-1) or off (0)
 STEP_SETTINGS = {
@@ -85,29 +84,6 @@ SIDES = {"up": 1, "down": -1}
 SWITCH_AT_S = 100e-9
 EDGE_S = 5e-9
 DECISION_STOP_S = 3.2e-6
-
-
-class BenchError(Exception):
-    pass
-
-
-def figures(log, names):
-    """The last value printed under each name; every name must be there and finite."""
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{match.group(1)} reads {match.group(2)!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"not printed: {', '.join(missing)}")
-    bad = [name for name in names if not math.isfinite(found[name])]
-    if bad:
-        raise BenchError(f"not finite: {', '.join(bad)}")
-    return found
 
 
 def filter_sections(frequency, hm, hv, admittance):

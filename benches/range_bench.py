@@ -14,6 +14,8 @@ import re
 import subprocess
 import sys
 
+from inner_loops import logical_lines
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"),
                      "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -30,16 +32,6 @@ DEVICE = re.compile(r"^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__p
 
 class BenchError(Exception):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def input_fingers(netlist, gate="inp"):
@@ -121,6 +113,7 @@ def range_deck(header, netlist, cal_text, fingers, vos_v, full_code):
 
 
 def figures(log, names):
+    """The last value printed under each name; every name must be there and finite."""
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
