@@ -148,7 +148,10 @@ code.
 The clamps hold the amplifier's output within about 0.15 V of the detector's threshold on
 either side, so a code that takes the offset past balance flips the detector within its 1 us
 step from either direction, and the residual stays within about half a step at every code of
-the trim range. RANGE_DATASHEET
+the trim range. With a bench offset of -13, -7, 7 and 13 mV added to the input pair
+(range bench, extracted amplifier, 2 samples a corner) the residual is at most 0.279 mV at codes
+from -23 to +28, and with +-20 mV, beyond the range, the search holds +-31 with the half cell in
+the held direction and done rises at the same edge.
 
 With a 1 MHz clock done rises 48.51 to 48.52 us after en at every corner and sample (cal bench,
 extracted amplifier), against the specification's 80 us.
@@ -159,7 +162,7 @@ reference: 0.51 to 0.56 mV at 200 mV, and half that at 100 mV. A code found with
 reference trims by the ratio of the two references.
 
 At the release that ends calibration the loop restarts from a held-down gate, and the LED
-current overshoots its settled value by 20.2 to 26.7 % at 20 mA (cal bench, the three corners
+current overshoots its settled value by 19.8 to 25.7 % at 20 mA (cal bench, the three corners
 and 8 samples each, extracted amplifier), for about a microsecond.
 
 Test mode
@@ -196,7 +199,7 @@ The filter's ripple and the settling of the sense voltage come from the channel'
 the model's. At 20 kHz and 50 % duty vdim ripples by 36 to 106 uV peak to peak over the corners
 (the filter's resistors and capacitors are lowest at ff_hot), and by 6 to 17 uV at 50 kHz. The
 sense voltage reaches 1 mV of its final value 4.8 to 9.4 ms after enable with the filter at zero,
-and 5.4 to 9.3 ms after a duty step from 5 to 100 %, and 0.1 mV after 7.8 to 13.4 ms. The tables
+and 5.5 to 9.3 ms after a duty step from 5 to 100 %, and 0.1 mV after 7.9 to 13.5 ms. The tables
 are in doc/model_records.rst, made by ``make model-records``.
 
 .. image:: model_ripple.png
@@ -221,8 +224,8 @@ Figures drawn by ``make plots`` (doc/plots.rst names the run behind each).
 Layout
 ------
 
-warlume_ea, the amplifier with its trim DAC, is drawn in Magic (layout/warlume_ea.tcl), 169.0 x
-141.7 um, with common-centroid inputs and a matched unit array. It is free of DRC errors on the
+warlume_ea, the amplifier with its trim DAC, is drawn in Magic (layout/warlume_ea.tcl), 197.6 x
+142.4 um, with common-centroid inputs and a matched unit array. It is free of DRC errors on the
 KLayout deck and on Magic's full rules, matches its schematic in LVS, and every channel bench
 simulates its extraction (capacitance only). doc/warlume_ea_layout.rst describes it.
 

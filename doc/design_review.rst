@@ -312,7 +312,10 @@ with warlume_ea extracted from its layout and the other blocks as schematics.
      - Bench range: a bench offset of -13, -7, 7 and 13 mV on the input pair's inp-side
        thresholds at every corner, 2 samples (rows range_residual, range_residual_stretch,
        range_code), and -20 and 20 mV at tt (rows range_full_scale_code, range_full_scale_done,
-       range_full_scale_half). RANGE_FIGURES
+       range_full_scale_half). Worst residual 0.279 mV (tt, -7 mV, sample 1) against 0.75 and 0.5 mV, the held
+       code within 1 of the code that the raw offset calls for, codes from -23 to +28, and
+       +-31 with the half cell in the held direction and done at 48.51 us beyond the range. The
+       same bench on the amplifier before the fix gave -0.55 mV (ss_cold, sample 1, +13 mV).
    * - W4
      - model_agreement compared residuals only at the seed's own offset, where the codes (0 to
        5) agreed, so it could not fail. ea_gain came from a parts deck with other mismatch, and
@@ -323,9 +326,13 @@ with warlume_ea extracted from its layout and the other blocks as schematics.
        rate, dead time and gain are measured where a search decides, near code 2 and near code
        23, and taken along the code.
      - Rows model_agreement, model_code_difference and model_forced_code, the worst of the
-       seed's own offset and the two injected ones, 4 samples a corner. MODEL_FIGURES
-       tests/test_model_steps.py: a model with nominal 0.5 mV steps misses at every corner,
-       and one with the rates near code 0 at full code holds another code at two recorded runs.
+       seed's own offset and the two injected ones, 4 samples a corner. Worst 0.0085 mV (ss_cold, sample 3), the same code at all 36 calibrations
+       (-23 to -17 and 17 to 30 at the injected offsets), forced code 0.049 mV (ss_cold,
+       sample 1).
+       tests/test_model_steps.py: a model with nominal 0.5 mV steps misses at every corner. A
+       model with the rates near code 0 at full code holds the transistors' codes at all 30
+       recorded injected calibrations, since the clamps' window now sets the dynamics (a
+       listed miss).
    * - W5
      - The booster and DAC reference loops were checked only in regulation. In calibration cmp
        carries the detector and about 60 fF instead of the 8 pF gate, and the clamps conduct.
@@ -334,7 +341,10 @@ with warlume_ea extracted from its layout and the other blocks as schematics.
        detector's own threshold by a searched bench offset at the input gate. A run more than
        2 mV off the threshold fails.
      - Rows inner_booster_left, inner_booster_right, inner_booster_output and
-       inner_dac_reference at cal 0 and 1, 1 and 20 mA, every corner. INNER_FIGURES
+       inner_dac_reference at cal 0 and 1, 1 and 20 mA, every corner. In calibration the worst are 81.8 deg (left, ff_hot,
+       1 mA), 90.7 deg (right, tt, 20 mA), 79.6 deg (output, ff_hot, 1 mA) and 73.0 deg (DAC
+       reference, ff_hot). Each row's worst stays in regulation (72.3 deg, output, ff_hot,
+       20 mA).
    * - W6
      - At zero duty the string stays lit: 98 uA at ff_hot after calibration.
      - serious
@@ -347,7 +357,10 @@ with warlume_ea extracted from its layout and the other blocks as schematics.
      - The dim bench takes the PWM frequency (pwm_khz, 20 kHz unless a row sets it), so it
        runs over the specification's range of 20 to 100 kHz.
      - Rows sense_error_100khz (100 kHz at 10, 100 and 190 mV) and
-       sense_error_full_scale_edges (190 mV at 20 kHz), every corner, 2 samples. DIM_FIGURES
+       sense_error_full_scale_edges (190 mV at 20 kHz), every corner, 2 samples. Worst 0.422 mV (ff_hot,
+       100 kHz, 10 mV, sample 1) and 0.315 mV (ss_cold, sample 1). At 100 kHz the error is
+       read 190 us after enable, when more of the charge that enable puts on vdim (W1) is
+       left.
    * - W8
      - layout/warlume_ea.tcl routes its nets with a channel router of its own, without regard
        to the symmetry of fl and fr or of inp and ing.

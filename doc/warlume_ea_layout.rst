@@ -22,9 +22,11 @@ tier    groups
 0       current DAC array, res_high_po resistors (px drop, DAC reference), 14x14 MIM on vx
 1       steering switches, logic inverters (NMOS), DAC reference follower and loads
 2       logic inverters (PMOS) and pull-ups, DAC reference pair in a separate well on os
-3       folding sinks, regulated cascodes with boosters, output-cascode booster, mode switches
-4       PMOS cascode mirror with its cascodes, ib2 diode and clamps, 7x7 MIM booster capacitors
-5       input pair, tail units with the ib1 diode and the booster bias
+3       folding sinks with the high clamp's bias sink, regulated cascodes with boosters,
+        output-cascode booster, mode switches, low clamp and its diode
+4       PMOS cascode mirror with its cascodes, ib2 diode, high clamp and its diode, 7x7 MIM
+        booster capacitors
+5       input pair, tail units with the ib1 diode, the booster bias and the low clamp's bias
 ======  ====================================================================================
 
 The mirror's pins face down, into the same channel as the NMOS cascodes, so that cmp, out and
@@ -58,7 +60,7 @@ tracks in more than one channel is joined by a metal4 spine placed near its pins
 other spines and of the MIM capacitors.
 
 Every port, and the inner nets fl, fr, gbl, gbr, gc, tr, tl, pm, cs, vx, vr, dg, sum, hsum,
-px, ga, sr, sl, bt and ing, carries a label on its track or spine in the top cell, so the
+px, ga, sr, sl, bt, ing, gn and gp, carries a label on its track or spine in the top cell, so the
 extracted netlist keeps these names for probes.
 
 Magic reads a bent resistor from GDS shorter than drawn (4.29 um, less 0.13 um a segment), and
@@ -92,13 +94,13 @@ Figures of one ``signoff run signoff/warlume_ea.toml`` (8 mismatch samples a cor
 item                                       result
 =========================================  ===========================================
 DRC, KLayout deck and Magic full rules     no violation
-LVS                                        157 devices and 22 ports match
-cell area                                  169.0 um x 141.7 um (23,992 um²)
-wiring capacitance, whole cell             1705 fF
-wiring capacitance on cmp, out             32 fF, 27 fF
-residual offset, tt                        0.229 mV at most (sample 3)
-residual offset, ss_cold                   0.274 mV at most (sample 2)
-residual offset, ff_hot                    0.275 mV at most (sample 6), limit 0.75 mV
+LVS                                        163 devices and 23 ports match
+cell area                                  197.6 um x 142.4 um (28,181 um²)
+wiring capacitance, whole cell             1848 fF
+wiring capacitance on cmp, out             35 fF, 32 fF
+residual offset, tt                        0.288 mV at most (sample 6)
+residual offset, ss_cold                   0.329 mV at most (sample 2), limit 0.75 mV
+residual offset, ff_hot                    0.243 mV at most (sample 7)
 planted fault (tests/faults)               a bit-4 unit wired to bit 3, caught by LVS
 =========================================  ===========================================
 
