@@ -287,12 +287,12 @@ def margins(log, loops=LOOPS):
 def simulate(folder, name, text):
     """Runs one deck in folder; ngspice's exit code or an error line fails."""
     run = folder / f"{name}.sp"
-    run.write_text(text + ".end\n")
+    run.write_text(text)
     done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise BenchError(f"ngspice failed, see {name}.log")
+        raise BenchError(f"ngspice failed on {name}.sp, see {name}.log")
     return log
 
 
@@ -309,13 +309,13 @@ def main():
     loops = control("xreg.xea", opened_nets)
 
     if not in_calibration:
-        log = simulate(folder, "inner_loops", deck(header, opened, current) + loops)
+        log = simulate(folder, "inner_loops", deck(header, opened, current) + loops + ".end\n")
         led = [float(match.group(2)) for match in map(FIGURE.match, log.splitlines())
                if match and match.group(1) == "led_ma"]
         print(f"led_ma = {led[-1]:.6g}" if led else "led_ma = nan")
     else:
-        threshold, _ = held(simulate(folder, "detector_threshold", threshold_deck(header, opened, current)))
-        log = simulate(folder, "inner_loops", calibration_deck(header, opened, current, threshold) + loops)
+        threshold, _ = held(simulate(folder, "detector_threshold", threshold_deck(header, opened, current) + ".end\n"))
+        log = simulate(folder, "inner_loops", calibration_deck(header, opened, current, threshold) + loops + ".end\n")
         offset, error_mv = held(log)
         print(f"detector_threshold_v = {threshold:.6g}")
         print(f"bench_offset_mv = {offset * 1000:.6g}")

@@ -17,6 +17,7 @@ import re
 import subprocess
 import sys
 
+from inner_loops import simulate
 from range_bench import BenchError, figures, input_fingers, offset_lines
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -438,17 +439,6 @@ def cal_deck(header, netlist, forced=FULL_CODE, offset_text=""):
     return "\n".join([body[0], f".include {header}", f".include {netlist}", f".include {CELLS}", *body[1:]]) + "\n"
 
 
-def spice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise BenchError(f"ngspice failed on {name}.sp, see {name}.log")
-    return log
-
-
 def check_reach(low_mv, high_mv):
     """The sweep must span the trim range's least reach on both sides."""
     if min(-low_mv, high_mv) < SWEEP_REACH_MV:
@@ -519,8 +509,8 @@ def decision_offsets(values):
 
 def model_parameters(folder, header, netlist, vdd, fingers):
     """Every parameter of the model, from the two channel runs."""
-    steps = figures(spice(folder, "model_steps", channel_deck(header, netlist, folder, "channel model: trim steps",
-                                                             step_control(vdd, fingers), STEP_SAVES)),
+    steps = figures(simulate(folder, "model_steps", channel_deck(header, netlist, folder, "channel model: trim steps",
+                                                                step_control(vdd, fingers), STEP_SAVES)),
                     STEP_FIGURES)
     values = filter_parameters(steps)
     values.update(step_parameters(steps))
@@ -535,8 +525,8 @@ def model_parameters(folder, header, netlist, vdd, fingers):
         control.append(lines)
         applied = vos
     names = [*ENTRY_FIGURES, *(figure for name in decisions for figure in decision_names(name))]
-    entry = figures(spice(folder, "model_entry", channel_deck(header, netlist, folder, "channel model: calibration",
-                                                             "".join(control), ENTRY_SAVES)), names)
+    entry = figures(simulate(folder, "model_entry", channel_deck(header, netlist, folder, "channel model: calibration",
+                                                                "".join(control), ENTRY_SAVES)), names)
 
     # the inner decisions cross the threshold both ways, so the detector's own delay cancels
     values["detector_threshold_v"] = (entry["up_inner_threshold_v"] + entry["down_inner_threshold_v"]) / 2
@@ -604,7 +594,7 @@ def calibrations(folder, header, netlist, parameter_file, fingers):
         model = figures(run_model(folder, parameter_file, "cal", f"+forced={forced}", f"+raw={raw}",
                                   log_name=f"model_cal_{name}"),
                         ("residual_mv", "code", "forced_offset_mv"))
-        transistor = figures(spice(folder, f"cal_{name}", cal_deck(header, netlist, forced, offset_text)),
+        transistor = figures(simulate(folder, f"cal_{name}", cal_deck(header, netlist, forced, offset_text)),
                              ("residual_signed_mv", "code", "raw_offset_mv"))
         results[name] = (model, transistor)
     return results

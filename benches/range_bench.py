@@ -11,10 +11,9 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
-from inner_loops import logical_lines
+from inner_loops import BenchError, logical_lines, simulate
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"),
@@ -28,10 +27,6 @@ FULL_END_S = 78e-6
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 DEVICE = re.compile(r"^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__pfet_\S+)", re.I)
-
-
-class BenchError(Exception):
-    pass
 
 
 def input_fingers(netlist, gate="inp"):
@@ -170,14 +165,8 @@ def main():
 
     # the full-scale code is taken against the bench offset's sign, the side the search will count
     full_code = -FULL_CODE if vos_mv > 0 else FULL_CODE
-    deck = folder / "range.sp"
-    deck.write_text(range_deck(header, netlist_path, (ROOT / "benches/cal.sp").read_text(), fingers,
-                               vos_mv * 1e-3, full_code))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "range.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise BenchError("ngspice failed on range.sp, see range.log")
+    log = simulate(folder, "range", range_deck(header, netlist_path, (ROOT / "benches/cal.sp").read_text(),
+                                               fingers, vos_mv * 1e-3, full_code))
 
     found = figures(log, ("residual_offset_mv", "residual_signed_mv", "raw_offset_mv", "full_offset_mv",
                           "code", "cal_time_us", "overshoot_pct", "half_on", "half_with_code"))
