@@ -1,5 +1,6 @@
 import pathlib
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
@@ -188,6 +189,22 @@ class Decks(unittest.TestCase):
         threshold = inner_loops.threshold_deck("h", "o", "20").split(".control")[0].splitlines()
         calibration = inner_loops.calibration_deck("h", "o", "20", 0.8).split(".control")[0].splitlines()
         self.assertEqual([line for line in threshold[1:] if line != "vforce xreg.cmp 0 dc 0"], calibration[1:])
+
+
+class Simulate(unittest.TestCase):
+    def run_case(self, name):
+        with tempfile.TemporaryDirectory() as folder:
+            return inner_loops.simulate(pathlib.Path(folder), "case", (CASES / name).read_text())
+
+    def test_known_answer_reaches_the_log(self):
+        figures = dict(match.groups() for match in map(inner_loops.FIGURE.match, self.run_case(
+            "runner_divider.sp").splitlines()) if match)
+        self.assertAlmostEqual(float(figures["divided"]), 0.25, places=6)
+
+    def test_error_line_and_missing_netlist_fail(self):
+        for name in ("runner_error_line.sp", "runner_missing_include.sp"):
+            with self.subTest(name=name), self.assertRaises(inner_loops.BenchError):
+                self.run_case(name)
 
 
 if __name__ == "__main__":
