@@ -24,8 +24,8 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem $<
 	@test -s $@
 
-# main job: the whole channel from power-up at the typical corner
-channel: all
+# main job: the whole channel from power-up at the typical corner, with the amplifier extracted from its layout
+channel: all layout
 	signoff sim $(CONFIG) channel --corner tt
 
 bench-test:
