@@ -48,6 +48,10 @@ xrsense src kh kl 0 warlume_rsense
 xdet cmp cal 0 0 vdd vdd det sky130_fd_sc_hd__nand2_1
 xrep vth cal 0 0 vdd vdd vth sky130_fd_sc_hd__nand2_1
 
+* the park divider is off with en high; without these its res_xhigh_po strips ran to 1e200 V
+* in the first Newton steps at ss, -40 C
+.nodeset v(xea.ptop)=0 v(xea.park)=0
+
 .control
 set num_threads=1
 .endc

@@ -3,9 +3,9 @@ Amplifier layout
 
 The error amplifier with its trim DAC (warlume_ea) is drawn by one Magic Tcl script,
 layout/warlume_ea.tcl, on sky130A. Transistors and guard rings are painted by procedures in the
-script. The two res_high_po resistors and the four MIM capacitors come from the
-kit's Magic device generators. Every placement and every wire is computed by the script, and
-no router or layout library is used.
+script. The two res_high_po resistors, the park divider's res_xhigh_po strips and the four MIM
+capacitors come from the kit's Magic device generators. Every placement and every wire is
+computed by the script, and no router or layout library is used.
 
 .. image:: warlume_ea_layout.png
 
@@ -21,7 +21,8 @@ tier    groups
 ======  ====================================================================================
 0       current DAC array, res_high_po resistors (px drop, DAC reference), 14x14 MIM on vx
 1       steering switches, logic inverters (NMOS), DAC reference follower and loads
-2       logic inverters (PMOS) and pull-ups, DAC reference pair in a separate well on os
+2       logic inverters (PMOS) and pull-ups, DAC reference pair in a separate well on os,
+        park divider with its enable PMOS
 3       folding sinks with the high clamp's bias sink, regulated cascodes with boosters,
         output-cascode booster, mode switches, low clamp and its diode
 4       PMOS cascode mirror with its cascodes, ib2 diode, high clamp and its diode, 7x7 MIM
@@ -43,6 +44,11 @@ middle of the row, with a dummy at each end. The 12 tail units sit six on each s
 diode and the vbn source. The two mirror devices are split into 8 um fingers in ABBA order
 between dummies.
 
+The park divider's ten res_xhigh_po units (W 0.35 um, L 135.6 um) are parallel strips of one
+kit cell, turned to lie along the tier, with a dummy strip at each end. The dummies have both
+ends and the body on vss, so LVS drops them as shorted. The enable PMOS, which feeds the top of
+the chain (ptop), stands in its own n-well ring at the left end of the array.
+
 The DAC array holds the 6 reference diode units, the 31 bit units and the 2 half-cell units in
 3 columns of 13. The units of a column share one poly gate sheet (dg). Each bit's units are
 placed point-symmetric about the centre unit, which is bit 0, and the half-cell pair straddles
@@ -59,9 +65,18 @@ fl, fr, inp, ing, gc, gbl, gbr, tl, tr) take the tracks nearest their pins. A ne
 tracks in more than one channel is joined by a metal4 spine placed near its pins, clear of
 other spines and of the MIM capacitors.
 
+The park divider and its switch carry no pins and are wired by drawn shapes alone. The strips
+are chained at their ends in metal1 from ptop to vss, with park between the eighth and ninth
+strip. Park runs in metal2 up through channel 2 to the source of the park switch in the sinks
+group, and the divider's substrate ring is tied to the ring of the sinks beside it. The enable
+PMOS takes en and vdd from their metal4 spines over the logic by two metal3 lines within tier 2,
+below channel 2. The tracks and spines of the other nets are as before, and the coupling of inp
+to fr, pm, cs and fl is unchanged by the divider (14.3 fF, 12.4 fF, 9.0 fF and 4.4 fF in the
+extracted layout of ``signoff extract signoff/warlume_ea.toml warlume_ea``).
+
 Every port, and the inner nets fl, fr, gbl, gbr, gc, tr, tl, pm, cs, vx, vr, dg, sum, hsum,
-px, ga, sr, sl, bt, ing, gn and gp, carries a label on its track or spine in the top cell, so the
-extracted netlist keeps these names for probes.
+px, ga, sr, sl, bt, ing, gn, gp and park, carries a label on its track, spine or wire in the top
+cell, so the extracted netlist keeps these names for probes.
 
 Magic reads a bent resistor from GDS shorter than drawn (4.29 um, less 0.13 um a segment), and
 lengths off the 10 nm grid read longer. The segment length is corrected for this, so the
@@ -82,8 +97,10 @@ command                                                 result
 The layout is compared with build/xschem/warlume_ea.spice, which must be the schematic without
 estimated wire loads. The offset bench (benches/offset.sp) runs the sequencer's search on the
 extracted amplifier, one operating point a code, with the bias, sink and sense resistor
-schematics and the kit's nand2 detector. Its search script, benches/offset.ctl, is tested by
-the tests/cases/offset_* decks.
+schematics and the kit's nand2 detector. The deck sets ptop and park to 0 V with a .nodeset.
+En stays high there, and without it the divider's res_xhigh_po strips ran to about 1e200 V in
+the first Newton steps of several samples at ss, -40 C, on the schematic as well as on the
+layout. Its search script, benches/offset.ctl, is tested by the tests/cases/offset_* decks.
 
 Results
 -------
@@ -94,13 +111,13 @@ Figures of one ``signoff run signoff/warlume_ea.toml`` (8 mismatch samples a cor
 item                                       result
 =========================================  ===========================================
 DRC, KLayout deck and Magic full rules     no violation
-LVS                                        163 devices and 23 ports match
-cell area                                  197.6 um x 142.4 um (28,181 um²)
-wiring capacitance, whole cell             1848 fF
+LVS                                        174 devices and 23 ports match
+cell area                                  206.5 um x 142.6 um (29,510 um²)
+wiring capacitance, whole cell             1874 fF
 wiring capacitance on cmp, out             35 fF, 32 fF
-residual offset, tt                        0.288 mV at most (sample 6)
-residual offset, ss_cold                   0.329 mV at most (sample 2), limit 0.75 mV
-residual offset, ff_hot                    0.243 mV at most (sample 7)
+residual offset, tt                        0.272 mV at most (sample 3)
+residual offset, ss_cold                   0.274 mV at most (sample 7), limit 0.75 mV
+residual offset, ff_hot                    0.242 mV at most (sample 1)
 planted fault (tests/faults)               a bit-4 unit wired to bit 3, caught by LVS
 =========================================  ===========================================
 

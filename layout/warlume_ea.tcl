@@ -59,6 +59,9 @@ set reference_length 277
 set reference_segments 16
 set booster_cap 7
 set reference_cap 14
+set divider_length 135.6
+set divider_units 10
+set park_units_below 2
 
 # dac unit map, bottom row first: bit number, g for the reference diode,
 # h for the upper half-cell unit (drain hx) and s for the lower one (source hx, drain dh)
@@ -99,6 +102,9 @@ set origin_y 0
 set flip 1
 set ring_net vss
 
+# terminals that no channel carries, wired by hand after placement
+set hand_wired {sinks park divider {en ptop}}
+
 proc rectangle {layer x1 y1 x2 y2} {
     set ax1 [expr {$::origin_x + $x1}]
     set ax2 [expr {$::origin_x + $x2}]
@@ -132,6 +138,9 @@ proc via12 {x y} {
 proc terminal {net x} {
     if {$net eq $::ring_net} {
         rectangle m1 [expr {$x - 0.115}] 0.3 [expr {$x + 0.115}] 1.2
+    } elseif {[dict exists $::hand_wired $::group] && $net in [dict get $::hand_wired $::group]} {
+        via12 $x 0.35
+        set ::contact($::group,$net) [list [expr {$::origin_x + $x}] [expr {$::origin_y + $::flip * 0.35}]]
     } else {
         via12 $x 0.35
         pin $net $x 0.35
@@ -219,7 +228,7 @@ proc device_row {specs} {
     return $x
 }
 
-proc guard_ring {kind net x1 y1 x2 y2} {
+proc guard_ring {kind net x1 y1 x2 y2 {pinned 1}} {
     set t 0.41
     set h [expr {$t / 2.0}]
     if {$kind eq "p"} {
@@ -249,6 +258,7 @@ proc guard_ring {kind net x1 y1 x2 y2} {
         rectangle $contact $a $b $c $d
         rectangle mcon $a $b $c $d
     }
+    if {!$pinned} return
     foreach x [list [expr {$x1 - $h}] [expr {$x2 + $h}]] {
         via12 $x [expr {$y2 + $h}]
         pin $net $x [expr {$y2 + $h}]
@@ -447,9 +457,13 @@ proc measure {device parameters} {
     return [list [expr {($x2 - $x1) * $scale}] [expr {($y2 - $y1) * $scale}]]
 }
 
-proc place_pcell {device parameters x y} {
-    lappend ::pcells($::group) [list $device $parameters [expr {$::origin_x + $x}] [expr {$::origin_y + $y}]]
+# turned cells are rotated a quarter clockwise about their lower left corner
+proc place_pcell {device parameters x y {turned 0}} {
+    lappend ::pcells($::group) [list $device $parameters [expr {$::origin_x + $x}] [expr {$::origin_y + $y}] $turned]
     lassign [measure $device $parameters] width height
+    if {$turned} {
+        lassign [list $height $width] width height
+    }
     rectangle bounds $x $y [expr {$x + $width}] [expr {$y + $height}]
     return [list $width $height]
 }
@@ -497,6 +511,91 @@ proc capacitor_group {name specs} {
         }
         set x [expr {$x + $width + 2.0}]
     }
+}
+
+proc via23 {x y} {
+    rectangle m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rectangle via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rectangle m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# straight runs through the points, each end grown by half the width
+proc wire {layer width points} {
+    set h [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        rectangle $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}
+
+# park divider: the enable pfet in its own well beside one kit cell of strips turned on its side,
+# with a dummy strip at each end; node k joins strips k and k + 1, at the right end when k is odd
+proc divider_group {name} {
+    start_group $name vss
+    set rows [expr {$::divider_units + 2}]
+    set parameters [list w $::resistor_width l $::divider_length nx $rows snake 0 guard 0]
+    lassign [measure sky130_fd_pr__res_xhigh_po_0p35 [dict replace $parameters nx 1]] strip
+    lassign [measure sky130_fd_pr__res_xhigh_po_0p35 $parameters] height length
+    set pitch [expr {($height - $strip) / ($rows - 1)}]
+    set array_x 4.0
+    place_pcell sky130_fd_pr__res_xhigh_po_0p35 $parameters $array_x 0 1
+
+    # enable pfet at mid height
+    set fet_y [expr {$height / 2.0}]
+    set ::ring_net vdd
+    set ::origin_y $fet_y
+    set right [device_row [list [list pfet $::switch_width $::switch_length 1 en {vdd ptop}]]]
+    guard_ring p vdd -0.7 [expr {-$::switch_width - 0.8}] [expr {$right + 0.4}] 1.0 0
+    set ::origin_y 0
+    set ::ring_net vss
+
+    # chain; the metal of the kit's end contacts reaches 2.1 um in from each end
+    for {set k 1} {$k < $::divider_units} {incr k} {
+        set x [expr {$k % 2 ? $array_x + $length - 0.18 : $array_x + 0.18}]
+        rectangle m1 [expr {$x - 0.15}] [expr {$k * $pitch + 0.05}] [expr {$x + 0.15}] [expr {($k + 1) * $pitch + $strip - 0.05}]
+    }
+
+    # dummies and the bottom of the chain to the ring
+    set ring_left [expr {$array_x - 0.48}]
+    set ring_right [expr {$array_x + $length + 0.48}]
+    set last [expr {$rows - 1}]
+    foreach {row side} [list 0 0 0 1 $last 0 $last 1 $::divider_units [expr {$::divider_units % 2}]] {
+        set y [expr {$row * $pitch + $strip / 2.0}]
+        if {$side} {
+            rectangle m1 [expr {$array_x + $length - 0.33}] [expr {$y - 0.125}] [expr {$ring_right + 0.1}] [expr {$y + 0.125}]
+        } else {
+            rectangle m1 [expr {$ring_left - 0.1}] [expr {$y - 0.125}] [expr {$array_x + 0.33}] [expr {$y + 0.125}]
+        }
+    }
+    guard_ring n vss $ring_left -0.48 $ring_right [expr {$height + 0.48}] 0
+    set ring_top [expr {$height + 0.48 + 0.41}]
+    set ::contact($name,vss) [list [expr {$height + 0.48 + 0.205}] $ring_left $ring_right]
+
+    # drain to strip 1, left end
+    lassign $::contact($name,ptop) x y
+    set end_x [expr {$array_x + 1.2}]
+    set end_y [expr {$pitch + $strip / 2.0}]
+    wire m2 0.26 [list $x $y $x [expr {$fet_y - 0.9}] $end_x [expr {$fet_y - 0.9}] $end_x $end_y]
+    via12 $end_x $end_y
+
+    # gate and well up to metal3 for the en and vdd spines
+    lassign $::contact($name,en) x y
+    wire m2 0.26 [list $x $y $x [expr {$fet_y + 2.3}]]
+    via23 $x [expr {$fet_y + 2.3}]
+    set ::contact($name,en) [list $x [expr {$fet_y + 2.3}]]
+    set x [expr {-0.7 - 0.205}]
+    via12 $x [expr {$fet_y - 0.6}]
+    wire m2 0.26 [list $x [expr {$fet_y - 0.6}] $x [expr {$fet_y - 2.3}]]
+    via23 $x [expr {$fet_y - 2.3}]
+    set ::contact($name,vdd) [list $x [expr {$fet_y - 2.3}]]
+
+    # park up through the top of the ring
+    set node [expr {$::divider_units - $::park_units_below}]
+    set x [expr {$node % 2 ? $array_x + $length - 1.6 : $array_x + 1.6}]
+    set y [expr {($node + 1) * $pitch + $strip / 2.0}]
+    via12 $x $y
+    wire m2 0.26 [list $x $y $x [expr {$ring_top - 0.13}]]
+    set ::contact($name,park) [list $x $ring_top]
 }
 
 drc off
@@ -559,6 +658,8 @@ device_group reference_pair p os [list \
     [list pfet $ota_width $ota_length 1 vr {os vx}] \
     [list dummy pfet $ota_width $ota_length]]
 
+divider_group divider
+
 # folding sinks around their diode, common centroid, then their off-state pull-downs
 set outward {}
 for {set i 0} {$i < $sink_units} {incr i} {
@@ -571,7 +672,7 @@ foreach side [concat [lreverse $outward] vbn $outward] {
 lappend sinks \
     [list dummy nfet $unit_width $unit_length] \
     [list nfet $switch_width $switch_length 1 enb {vss vbn}] \
-    [list nfet $switch_width $switch_length 1 enb {vss cs}] \
+    [list nfet $switch_width $switch_length 1 enb {park cs}] \
     [list nfet $switch_width $bias_length 1 vbn {vss gp}] \
     [list nfet $switch_width $switch_length 1 calb {vss gp}]
 device_group sinks n vss $sinks
@@ -665,7 +766,7 @@ capacitor_group booster_caps [list \
 set tiers {
     {dac resistors reference_cap}
     {steering}
-    {logic reference_pair}
+    {logic reference_pair divider}
     {sinks cascodes}
     {mirror booster_caps}
     {input_pair tail}
@@ -896,6 +997,42 @@ foreach net [array names spine_x] {
     set label_at($net) [list m4 $spine_x($net) [expr {$y1 + 0.6}]]
 }
 
+# the divider's own wiring: en and vdd on metal3 to their spines, park across channel 2 to its
+# switch in the sinks, and the divider's ring up to the sinks' ring
+proc placed {name net} {
+    lassign $::contact($name,$net) x y
+    return [list [expr {$x + $::shift_x($name)}] [expr {$y + $::shift_y($name)}]]
+}
+start_group wiring vss
+foreach net {en vdd} {
+    lassign [placed divider $net] x y
+    set spine $spine_x($net)
+    if {$y < [tcl::mathfunc::min {*}$spine_ys($net)] || $y > [tcl::mathfunc::max {*}$spine_ys($net)]} {
+        error "the $net spine does not pass the divider"
+    }
+    rectangle m3 [expr {min($x, $spine) - 0.25}] [expr {$y - 0.2}] [expr {max($x, $spine) + 0.25}] [expr {$y + 0.2}]
+    rectangle via3 [expr {$spine - 0.16}] [expr {$y - 0.16}] [expr {$spine + 0.16}] [expr {$y + 0.16}]
+}
+
+lassign [placed divider park] x1 y1
+lassign [placed sinks park] x2 y2
+set y [expr {$base(2,up) - 0.6}]
+wire m2 0.26 [list $x1 $y1 $x1 $y $x2 $y $x2 $y2]
+set label_at(park) [list m2 [expr {($x1 + $x2) / 2.0}] $y]
+
+lassign $contact(divider,vss) y1 x1 x2
+set y1 [expr {$y1 + $shift_y(divider)}]
+lassign [extent sinks] x3 y2 x4
+set y2 [expr {$y2 + 0.205 + $shift_y(sinks)}]
+set x [expr {[lindex [placed sinks park] 0] + 1.0}]
+if {$x < max($x1 + $shift_x(divider), $x3 + $shift_x(sinks) + 0.5) || $x > min($x2 + $shift_x(divider), $x4 + $shift_x(sinks) - 0.5)} {
+    error "the divider's ring and the sinks' ring do not face each other at $x"
+}
+via12 $x $y1
+wire m2 0.26 [list $x $y1 $x $y2]
+via12 $x $y2
+lappend routing {*}$shapes(wiring)
+
 set painted {}
 foreach names $tiers {
     foreach name $names {
@@ -925,18 +1062,23 @@ set count 0
 foreach names $tiers {
     foreach name $names {
         foreach request $pcells($name) {
-            lassign $request device parameters x y
+            lassign $request device parameters x y turned
             set x [expr {round(($x + $shift_x($name)) * 200) / 200.0}]
             set y [expr {round(($y + $shift_y($name)) * 200) / 200.0}]
             box ${x}um ${y}um ${x}um ${y}um
-            magic::gencell sky130::$device [string map {sky130_fd_pr__ ""} $device]_[incr count] {*}$parameters
+            set instance [string map {sky130_fd_pr__ ""} $device]_[incr count]
+            magic::gencell sky130::$device $instance {*}$parameters
+            if {$turned} {
+                select cell $instance
+                clockwise 90
+            }
         }
     }
 }
 
 # labels for the ports and for probing
 set labelled {inp inn out cmp vth cal pol mag4 mag3 mag2 mag1 mag0 half hpol tst atest vref vrefn ib1 ib2 en vdd vss
-    fl fr gbl gbr gc tr tl pm cs vx vr dg sum hsum px ga sr sl bt ing gn gp}
+    fl fr gbl gbr gc tr tl pm cs vx vr dg sum hsum px ga sr sl bt ing gn gp park}
 foreach net $labelled {
     if {![info exists label_at($net)]} {
         error "no metal to label $net on"
