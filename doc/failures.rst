@@ -115,6 +115,28 @@ Supply ramp couples into vdim
    filter at its settled values through the ramp (recovery from power-up is a record of the
    model).
 
+Charge drawn from vdim at enable
+   With the tail node cs pulled to vss while off, enable moved vdim by +0.59 mV at ff_hot,
+   +0.15 mV at tt and +0.06 mV at ss_cold before calibration (10 mV, a copy of the dim bench
+   that compared vdim against a run without enable). Leaving cs floating gave +0.54 mV at
+   ff_hot, a follower from vdim parking cs near its working level over-corrected at tt and
+   ss_cold (down to -0.23 mV), and a small current into cs with the drains held low gave +0.3
+   to +0.5 mV. Even with cs, fl and fr forced to their working levels, about 0.1 mV remained,
+   because vdim's wire couples to fr, pm and cs (14, 12 and 9 fF in the extraction). The charge
+   that balances all of this depends on the supply rather than on the pair's own gate
+   voltage, and a tail parked at vdd / 5 while off left -0.05 to +0.07 mV at every corner from
+   10 to 200 mV after calibration. A divider of the filter's 1 Mohm unit (8 above the tap and
+   2 below, 0.23 uA at 1.8 V, only while en is low) now parks cs.
+
+Park divider overflowed at the operating point
+   With the park divider in the amplifier, 7 of 24 offset runs stopped with "out of range for
+   ^" in a res_xhigh_po strip's body (bench offset, every corner). The strip's resistance
+   grows with the square of its own voltage, and the first Newton steps of the operating point
+   swing the divider's feed far beyond the supply. Feeding the divider from enb instead of a
+   switch of its own left the failure in place. Every deck that holds the amplifier now sets
+   ``.nodeset`` 0 V on park (spice/warlume.spice for the channel, and the offset, trim, noise
+   and startup decks), and all 24 runs give a value.
+
 nfet_g5v0d10v5 has no bin for a wide device
    A single sink device of W = 6,000 um stopped with "could not find a valid modelname",
    because ngspice picks the bin by the total width and the widest bin ends at 1,010 um. The

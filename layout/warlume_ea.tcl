@@ -103,7 +103,7 @@ set flip 1
 set ring_net vss
 
 # terminals that no channel carries, wired by hand after placement
-set hand_wired {sinks park divider {en ptop}}
+set hand_wired {sinks park}
 
 proc rectangle {layer x1 y1 x2 y2} {
     set ax1 [expr {$::origin_x + $x1}]
@@ -528,8 +528,8 @@ proc wire {layer width points} {
     }
 }
 
-# park divider: the enable pfet in its own well beside one kit cell of strips turned on its side,
-# with a dummy strip at each end; node k joins strips k and k + 1, at the right end when k is odd
+# park divider: one kit cell of strips turned on its side, fed from enb, with a dummy strip at
+# each end; node k joins strips k and k + 1, at the right end when k is odd
 proc divider_group {name} {
     start_group $name vss
     set rows [expr {$::divider_units + 2}]
@@ -539,15 +539,6 @@ proc divider_group {name} {
     set pitch [expr {($height - $strip) / ($rows - 1)}]
     set array_x 4.0
     place_pcell sky130_fd_pr__res_xhigh_po_0p35 $parameters $array_x 0 1
-
-    # enable pfet at mid height
-    set fet_y [expr {$height / 2.0}]
-    set ::ring_net vdd
-    set ::origin_y $fet_y
-    set right [device_row [list [list pfet $::switch_width $::switch_length 1 en {vdd ptop}]]]
-    guard_ring p vdd -0.7 [expr {-$::switch_width - 0.8}] [expr {$right + 0.4}] 1.0 0
-    set ::origin_y 0
-    set ::ring_net vss
 
     # chain; the metal of the kit's end contacts reaches 2.1 um in from each end
     for {set k 1} {$k < $::divider_units} {incr k} {
@@ -571,23 +562,15 @@ proc divider_group {name} {
     set ring_top [expr {$height + 0.48 + 0.41}]
     set ::contact($name,vss) [list [expr {$height + 0.48 + 0.205}] $ring_left $ring_right]
 
-    # drain to strip 1, left end
-    lassign $::contact($name,ptop) x y
+    # strip 1's left end to metal3 for the enb spine
     set end_x [expr {$array_x + 1.2}]
     set end_y [expr {$pitch + $strip / 2.0}]
-    wire m2 0.26 [list $x $y $x [expr {$fet_y - 0.9}] $end_x [expr {$fet_y - 0.9}] $end_x $end_y]
+    set feed_x 2.0
+    set feed_y [expr {$height / 2.0 + 2.3}]
     via12 $end_x $end_y
-
-    # gate and well up to metal3 for the en and vdd spines
-    lassign $::contact($name,en) x y
-    wire m2 0.26 [list $x $y $x [expr {$fet_y + 2.3}]]
-    via23 $x [expr {$fet_y + 2.3}]
-    set ::contact($name,en) [list $x [expr {$fet_y + 2.3}]]
-    set x [expr {-0.7 - 0.205}]
-    via12 $x [expr {$fet_y - 0.6}]
-    wire m2 0.26 [list $x [expr {$fet_y - 0.6}] $x [expr {$fet_y - 2.3}]]
-    via23 $x [expr {$fet_y - 2.3}]
-    set ::contact($name,vdd) [list $x [expr {$fet_y - 2.3}]]
+    wire m2 0.26 [list $end_x $end_y $feed_x $end_y $feed_x $feed_y]
+    via23 $feed_x $feed_y
+    set ::contact($name,enb) [list $feed_x $feed_y]
 
     # park up through the top of the ring
     set node [expr {$::divider_units - $::park_units_below}]
@@ -997,14 +980,14 @@ foreach net [array names spine_x] {
     set label_at($net) [list m4 $spine_x($net) [expr {$y1 + 0.6}]]
 }
 
-# the divider's own wiring: en and vdd on metal3 to their spines, park across channel 2 to its
+# the divider's own wiring: enb on metal3 to its spine, park across channel 2 to its
 # switch in the sinks, and the divider's ring up to the sinks' ring
 proc placed {name net} {
     lassign $::contact($name,$net) x y
     return [list [expr {$x + $::shift_x($name)}] [expr {$y + $::shift_y($name)}]]
 }
 start_group wiring vss
-foreach net {en vdd} {
+foreach net {enb} {
     lassign [placed divider $net] x y
     set spine $spine_x($net)
     if {$y < [tcl::mathfunc::min {*}$spine_ys($net)] || $y > [tcl::mathfunc::max {*}$spine_ys($net)]} {
