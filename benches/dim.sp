@@ -10,9 +10,9 @@
 .param supply_start = 1
 .param t_ramp = 10n
 .param t_clk = 0.5u
-.param t_en = 5u
+.param t_en = 2u
 * the clock stops in its low phase once done is set; the channel and iq benches keep it running
-.param t_clk_stop = {t_en + 60.2u}
+.param t_clk_stop = {t_en + 50.2u}
 .param t_rst = 0
 .param t_test = 1
 .param code_force5 = 0 code_force4 = 0 code_force3 = 0 code_force2 = 0 code_force1 = 0 code_force0 = 0
