@@ -126,7 +126,7 @@ Charge drawn from vdim at enable
    that balances all of this depends on the supply rather than on the pair's own gate
    voltage, and a tail parked at vdd / 5 while off left -0.05 to +0.07 mV at every corner from
    10 to 200 mV after calibration. A divider of the filter's 1 Mohm unit (8 above the tap and
-   2 below, 0.23 uA at 1.8 V, only while en is low) now parks cs.
+   2 below, 10 Mohm and 0.18 uA at 1.8 V, only while en is low) now parks cs.
 
 Park divider overflowed at the operating point
    With the park divider in the amplifier, 7 of 24 offset runs stopped with "out of range for

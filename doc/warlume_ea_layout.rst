@@ -22,7 +22,7 @@ tier    groups
 0       current DAC array, res_high_po resistors (px drop, DAC reference), 14x14 MIM on vx
 1       steering switches, logic inverters (NMOS), DAC reference follower and loads
 2       logic inverters (PMOS) and pull-ups, DAC reference pair in a separate well on os,
-        park divider with its enable PMOS
+        park divider
 3       folding sinks with the high clamp's bias sink, regulated cascodes with boosters,
         output-cascode booster, mode switches, low clamp and its diode
 4       PMOS cascode mirror with its cascodes, ib2 diode, high clamp and its diode, 7x7 MIM
@@ -46,8 +46,8 @@ between dummies.
 
 The park divider's ten res_xhigh_po units (W 0.35 um, L 135.6 um) are parallel strips of one
 kit cell, turned to lie along the tier, with a dummy strip at each end. The dummies have both
-ends and the body on vss, so LVS drops them as shorted. The enable PMOS, which feeds the top of
-the chain (ptop), stands in its own n-well ring at the left end of the array.
+ends and the body on vss, so LVS drops them as shorted. The top of the chain is fed from enb,
+which is at vdd only while en is low.
 
 The DAC array holds the 6 reference diode units, the 31 bit units and the 2 half-cell units in
 3 columns of 13. The units of a column share one poly gate sheet (dg). Each bit's units are
@@ -65,12 +65,11 @@ fl, fr, inp, ing, gc, gbl, gbr, tl, tr) take the tracks nearest their pins. A ne
 tracks in more than one channel is joined by a metal4 spine placed near its pins, clear of
 other spines and of the MIM capacitors.
 
-The park divider and its switch carry no pins and are wired by drawn shapes alone. The strips
-are chained at their ends in metal1 from ptop to vss, with park between the eighth and ninth
+The park divider carries no pins and is wired by drawn shapes alone. The strips
+are chained at their ends in metal1 from enb to vss, with park between the eighth and ninth
 strip. Park runs in metal2 up through channel 2 to the source of the park switch in the sinks
-group, and the divider's substrate ring is tied to the ring of the sinks beside it. The enable
-PMOS takes en and vdd from their metal4 spines over the logic by two metal3 lines within tier 2,
-below channel 2. The tracks and spines of the other nets are as before, and the coupling of inp
+group, and the divider's substrate ring is tied to the ring of the sinks beside it. The first strip
+takes enb from its metal4 spine over the logic by a metal3 line within tier 2, below channel 2. The tracks and spines of the other nets are as before, and the coupling of inp
 to fr, pm, cs and fl is unchanged by the divider (14.3 fF, 12.4 fF, 9.0 fF and 4.4 fF in the
 extracted layout of ``signoff extract signoff/warlume_ea.toml warlume_ea``).
 
@@ -97,10 +96,9 @@ command                                                 result
 The layout is compared with build/xschem/warlume_ea.spice, which must be the schematic without
 estimated wire loads. The offset bench (benches/offset.sp) runs the sequencer's search on the
 extracted amplifier, one operating point a code, with the bias, sink and sense resistor
-schematics and the kit's nand2 detector. The deck sets ptop and park to 0 V with a .nodeset.
-En stays high there, and without it the divider's res_xhigh_po strips ran to about 1e200 V in
-the first Newton steps of several samples at ss, -40 C, on the schematic as well as on the
-layout. Its search script, benches/offset.ctl, is tested by the tests/cases/offset_* decks.
+schematics and the kit's nand2 detector. The deck sets park to 0 V with a .nodeset, as every
+deck that holds the amplifier does, because without it the divider's res_xhigh_po strips ran
+to about 1e200 V in the first Newton steps of several samples (doc/failures.rst). Its search script, benches/offset.ctl, is tested by the tests/cases/offset_* decks.
 
 Results
 -------
