@@ -22,7 +22,10 @@ Blocks
        of constant input, x(t + h) = xs + exp(A h) (x(t) - xs), with xs the steady state of the
        interval and exp(A h) from Sylvester's formula for the two real eigenvalues of the ladder.
        Edges of pwm end an interval, and so does every observation step, which changes nothing
-       in the result.
+       in the result. A change dV of the supply moves vdim by k_supply x dV, k_supply =
+       C_coupling / (C_coupling + C_filter), which is the charge that the input pair's
+       gate-to-well capacitance couples in, and the ladder sheds it from there. Only the
+       power-up record moves the supply.
    * - warlume_ea_model.sv
      - Input-referred offset e = raw + the steps of the set magnitude bits on the side that pol
        selects + the half cell's step on the side that hpol selects + that side's bow at full
@@ -100,6 +103,12 @@ bench's input_fingers and offset_lines), so it acts in calibration and regulatio
    * - up_bow_v, down_bow_v
      - The offset at the outer decision's first near code less raw and the steps, scaled to
        full scale by the cube of the code.
+   * - supply_coupling, vdd_v
+     - Not from the model bench. The records (model/records.py) add them to a copy of the
+       parameter file of each corner's run without mismatch, from a transistor run on that run's
+       netlists (benches/model_supply.inc): the regulation loop with vdim on a capacitor of
+       filter_c2_f, vdd ramped from zero in 20 us with the amplifier off. supply_coupling is
+       the rise of vdim over the ramp divided by that of the supply, vdd_v the supply at the end.
 
 A decision is a step of the magnitude, in calibration, from the last code whose offset lies on
 the far side of zero (by at least 0.15 mV) to each of the first two codes past zero (the first
@@ -166,5 +175,5 @@ range (401 points).
      - sweep_residual_mv, the worst residual over the sweep, at most 0.75 mV.
 
 The longer records (a finer sweep at every corner and seed, the filter's ripple over duty at 20,
-50 and 100 kHz, and the settling of the sense voltage) are written by ``make model-records`` to
-doc/model_records.rst.
+50 and 100 kHz, the settling of the sense voltage, and the power-up from a supply ramp with the
+supply's coupling into vdim) are written by ``make model-records`` to doc/model_records.rst.

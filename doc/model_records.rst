@@ -3,7 +3,8 @@ Model records
 
 These tables are written by ``make model-records``. The model takes its parameters from the model bench's
 block runs (warlume_ea extracted from its layout, the other blocks as schematics) at each corner and
-mismatch sample, and every figure below comes from the model.
+mismatch sample, and every figure below comes from the model, except the table of the supply's
+coupling, which comes from transistor runs.
 
 Residual offset over the trim range
 -----------------------------------
@@ -43,32 +44,32 @@ data.
 ======= ========= ==== =============== ===============
 corner  pwm (kHz) duty ripple (uV p-p) mean error (uV)
 ======= ========= ==== =============== ===============
-tt      20        0.1  21.6            -3.62
+tt      20        0.1  21.6            -4.02
 tt      20        0.5  59.9            -3.93
-tt      20        0.9  21.6            -4.07
-tt      50        0.1  3.5             -3.59
-tt      50        0.5  9.6             -3.85
-tt      50        0.9  3.5             -4.03
-tt      100       0.1  0.9             -3.58
-tt      100       0.5  2.4             -3.82
-tt      100       0.9  0.9             -4.02
-ss_cold 20        0.1  12.9            -2.02
+tt      20        0.9  21.6            -4.02
+tt      50        0.1  3.5             -4.05
+tt      50        0.5  9.6             -4.02
+tt      50        0.9  3.5             -4.05
+tt      100       0.1  0.9             -4.06
+tt      100       0.5  2.4             -4.04
+tt      100       0.9  0.9             -4.06
+ss_cold 20        0.1  13.0            -4.37
 ss_cold 20        0.5  36.0            -3.86
-ss_cold 20        0.9  13.0            -4.62
-ss_cold 50        0.1  2.1             -1.84
-ss_cold 50        0.5  5.8             -3.36
-ss_cold 50        0.9  2.1             -4.45
-ss_cold 100       0.1  0.5             -1.79
-ss_cold 100       0.5  1.4             -3.20
-ss_cold 100       0.9  0.5             -4.39
-ff_hot  20        0.1  38.1            -8.24
+ss_cold 20        0.9  13.0            -4.37
+ss_cold 50        0.1  2.1             -4.54
+ss_cold 50        0.5  5.8             -4.34
+ss_cold 50        0.9  2.1             -4.54
+ss_cold 100       0.1  0.5             -4.60
+ss_cold 100       0.5  1.4             -4.50
+ss_cold 100       0.9  0.5             -4.60
+ff_hot  20        0.1  38.1            -8.27
 ff_hot  20        0.5  106.0           -8.26
 ff_hot  20        0.9  38.1            -8.27
-ff_hot  50        0.1  6.1             -8.24
-ff_hot  50        0.5  17.0            -8.26
+ff_hot  50        0.1  6.1             -8.27
+ff_hot  50        0.5  17.0            -8.27
 ff_hot  50        0.9  6.1             -8.27
-ff_hot  100       0.1  1.5             -8.24
-ff_hot  100       0.5  4.2             -8.25
+ff_hot  100       0.1  1.5             -8.27
+ff_hot  100       0.5  4.2             -8.27
 ff_hot  100       0.9  1.5             -8.27
 ======= ========= ==== =============== ===============
 
@@ -84,11 +85,55 @@ corner  start           final vdim to 1 mV (ms) to 0.1 mV (ms)
 ======= =============== ========== ============ ==============
 tt      from power-up   100 mV     6.37         9.96
 tt      from power-up   200 mV     7.30         10.43
-tt      duty 5 to 100 % 200 mV     7.25         10.38
+tt      duty 5 to 100 % 200 mV     7.23         10.36
 ss_cold from power-up   100 mV     8.22         12.61
 ss_cold from power-up   200 mV     9.42         13.46
-ss_cold duty 5 to 100 % 200 mV     9.34         13.39
+ss_cold duty 5 to 100 % 200 mV     9.33         13.37
 ff_hot  from power-up   100 mV     4.82         8.01
 ff_hot  from power-up   200 mV     5.49         7.88
-ff_hot  duty 5 to 100 % 200 mV     5.46         7.85
+ff_hot  duty 5 to 100 % 200 mV     5.44         7.83
 ======= =============== ========== ============ ==============
+
+Power-up from a supply ramp
+---------------------------
+
+The input pair's n-well sits on vdd, so a supply ramp couples charge into vdim through the pair's
+gate-to-well capacitance. A supply step dV moves vdim by k_supply x dV, with k_supply =
+C_coupling / (C_coupling + C_filter), and the filter then sheds the charge with its own time
+constants. k_supply comes from a transistor run at each corner on the netlists of that corner's
+run without mismatch (benches/model_supply.inc, warlume_ea extracted, the other blocks as
+schematics), whose deck and log are kept in supply_CORNER/ beside the records' data. The
+regulation loop has vdim on the filter's vdim-side capacitance (filter_c2_f), and vdd is ramped
+from zero in 20 us with the amplifier off and its bias enabled at the end of the ramp. k_supply is
+the rise of vdim over the ramp divided by that of the supply. The step that the enable adds
+afterwards is listed for comparison and is not part of the model.
+
+======= ======= ================= =================== ===================
+corner  vdd (V) k_supply (x 1e-3) vdim over ramp (mV) step at enable (mV)
+======= ======= ================= =================== ===================
+tt      1.80    1.736             3.108               0.076
+ss_cold 1.62    1.705             2.748               0.029
+ff_hot  1.98    1.785             3.517               0.185
+======= ======= ================= =================== ===================
+
+In the model the supply ramps from zero to the corner's supply in 20 us, in 200 steps that each
+move vdim by k_supply x dV, with the filter at zero and pwm at 20 kHz from the start of
+the ramp. The channel is enabled at the end of the ramp and calibrates. The sense voltage (kh - kl)
+is averaged over each pwm period, and the settling time, counted from the start of the ramp, is
+the end of the last period whose mean lies outside the band about D x 200 mV. The last column is
+the mean's error in the last period, which is the calibration's residual offset and the filter's
+leakage.
+
+======= ========== ==================== ============ ============== ================
+corner  D x 200 mV vdim after ramp (mV) to 1 mV (ms) to 0.5 mV (ms) final error (uV)
+======= ========== ==================== ============ ============== ================
+tt      10 mV      3.099                3.30         4.60           -205
+tt      100 mV     3.212                6.65         7.95           -205
+tt      200 mV     3.212                7.60         8.90           -205
+ss_cold 10 mV      2.742                4.25         5.95           -201
+ss_cold 100 mV     2.811                8.55         10.25          -201
+ss_cold 200 mV     2.811                9.80         11.45          -201
+ff_hot  10 mV      3.505                2.45         3.45           -212
+ff_hot  100 mV     3.703                5.00         6.00           -212
+ff_hot  200 mV     3.703                5.70         6.70           -212
+======= ========== ==================== ============ ============== ================

@@ -31,7 +31,7 @@ model-parameters: all
 	  cat $(MODEL_PARAMETERS_RUN)/spec/model/tt/model_parameters.txt; } > tests/cases/model_parameters_tt.txt
 
 # records of the model too long for CI: the model bench at every corner and sample of its rows,
-# then the model's sweep, ripple and settling, written to doc/model_records.rst
+# then the model's sweep, ripple, settling and power-up, written to doc/model_records.rst
 RECORD_RUNS := build/model/runs
 RECORD_JOBS ?= $(shell nproc)
 MODEL_RECORDS_COMMAND := make model-records

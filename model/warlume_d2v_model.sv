@@ -19,6 +19,8 @@ module warlume_d2v_model #(
   real lambda1, lambda2;
   real last_ns;
   real input_v;
+  real supply_v;
+  real k_supply;
 
   // steady state of the ladder at a constant input
   task automatic steady(input real u, output real mid_s, output real vdim_s);
@@ -54,6 +56,18 @@ module warlume_d2v_model #(
     last_ns = $realtime;
   endtask
 
+  // charge through the input pair's gate-to-well capacitance, whose well sits on vdd: a supply
+  // step dv moves vdim by k_supply dv, k_supply = C_coupling / (C_coupling + C_filter), and the
+  // ladder sheds it from there. The coupling is read at the first supply change only, because the
+  // calibration runs hold the supply and their parameter files leave it out.
+  task automatic supply(input real volts);
+    if (k_supply < 0.0)
+      k_supply = value("supply_coupling");
+    advance($realtime);
+    vdim += k_supply * (volts - supply_v);
+    supply_v = volts;
+  endtask
+
   initial begin
     real tr, det, root;
     vref = value("vref_v");
@@ -76,6 +90,8 @@ module warlume_d2v_model #(
 
     mid = 0.0;
     vdim = 0.0;
+    supply_v = 0.0;
+    k_supply = -1.0;
     last_ns = $realtime;
     input_v = (pwm === 1'b1) ? vref : 0.0;
   end

@@ -37,6 +37,32 @@ class ParameterSets(unittest.TestCase):
                 records.parameter_sets(pathlib.Path(folder))
 
 
+class Supply(unittest.TestCase):
+    def test_parameter_values_skip_comments(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder, "model_parameters.txt")
+            path.write_text("# generated\nvref_v 0.2\nfilter_c2_f 5.1e-11\n")
+            self.assertEqual(records.parameter_values(path), {"vref_v": 0.2, "filter_c2_f": 5.1e-11})
+
+    def test_deck_takes_the_run_netlists(self):
+        deck = records.supply_deck(pathlib.Path("/runs/spec/model/tt"), 5.1e-11)
+        self.assertIn(".include /runs/spec/model/tt/header.spice\n", deck)
+        self.assertIn(".include /runs/spec/model/tt/cells.spice\n", deck)
+        self.assertIn(".param c_filter = 5.100000e-11\n", deck)
+        self.assertNotIn("$ROOT", deck)
+        self.assertTrue(deck.endswith(".end\n"))
+
+    def test_missing_netlists_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = pathlib.Path(folder, "spec/model/tt")
+            run.mkdir(parents=True)
+            (run / "model_parameters.txt").write_text("filter_c2_f 5.1e-11\n")
+            spiceinit = pathlib.Path(folder, ".spiceinit")
+            spiceinit.write_text("set num_threads=1\n")
+            with self.assertRaises(records.RecordError):
+                records.supply_coupling("tt", run / "model_parameters.txt", spiceinit, pathlib.Path(folder, "out"))
+
+
 class Table(unittest.TestCase):
     def test_columns_padded(self):
         text = records.table([("tt", "0.412")], ("run", "worst residual (mV)"))

@@ -6,6 +6,8 @@
 //   +mode=power +duty=D                     the sense voltage's settling from power-up with
 //                                           the filter at zero
 //   +mode=step                              the settling after a duty step from 5 to 100 %
+//   +mode=supply +frequency_hz=F +duty=D    the sense voltage's mean over each pwm period from
+//                                           a supply ramp from zero, with the filter at zero
 // +csv=FILE writes the sense voltage and vdim every 10 us
 module warlume_model_records_tb;
 
@@ -14,6 +16,8 @@ module warlume_model_records_tb;
   localparam real SETTLE_RUN_NS = 30e6;
   localparam real STEP_AT_NS = 2e6;
   localparam real CSV_NS = 10e3;
+  localparam real RAMP_NS = 20e3;
+  localparam int  RAMP_STEPS = 200;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -49,8 +53,12 @@ module warlume_model_records_tb;
 
   always #(CLOCK_NS / 2.0) clk = ~clk;
 
-  // pwm from the duty in force, edges at whole nanoseconds
+  // pwm from the duty in force, edges at whole nanoseconds. It waits until the mode has set its
+  // duty and period, because at time zero it could otherwise run its first period on the defaults.
+  bit pwm_running = 0;
+
   always begin
+    wait (pwm_running);
     if (duty >= 1.0) begin
       pwm = 1'b1;
       #(period_ns);
@@ -91,11 +99,43 @@ module warlume_model_records_tb;
       last_out_narrow = $realtime;
   end
 
+  // mean of the sense voltage over each pwm period from time zero, sampled halfway between the
+  // model's steps, and the end of the last period whose mean lay outside each band about the target
+  real target_sense;
+  real period_sum = 0.0;
+  int  period_samples = 0;
+  real period_mean;
+  real last_out_1mv = 0.0;
+  real last_out_half_mv = 0.0;
+  bit  averaging = 0;
+
+  initial begin
+    #(50.0);
+    forever begin
+      if (averaging) begin
+        period_sum += sense;
+        period_samples++;
+        if (period_samples == $rtoi(period_ns / 100.0)) begin
+          period_mean = period_sum / period_samples;
+          if (absolute(period_mean - target_sense) > 1e-3)
+            last_out_1mv = $realtime + 50.0;
+          if (absolute(period_mean - target_sense) > 0.5e-3)
+            last_out_half_mv = $realtime + 50.0;
+          period_sum = 0.0;
+          period_samples = 0;
+        end
+      end
+      #(100.0);
+    end
+  end
+
   initial begin
     string mode;
     string csv_name;
     real frequency;
     real reference;
+    real vdd_final;
+    real vdim_ramped;
     real low_vdim, high_vdim, low_sense, high_sense, sum_vdim, sum_sense;
     int samples;
 
@@ -109,13 +149,18 @@ module warlume_model_records_tb;
     end
     if ($value$plusargs("duty=%f", duty) && (duty < 0.0 || duty > 1.0))
       $fatal(1, "records: duty out of range");
+    if ($value$plusargs("frequency_hz=%f", frequency)) begin
+      if (frequency <= 0.0)
+        $fatal(1, "records: frequency out of range");
+      period_ns = 1e9 / frequency;
+    end
     reference = warlume_model_params::value("vref_v");
 
     if (mode == "ripple") begin
-      if (!$value$plusargs("frequency_hz=%f", frequency) || frequency <= 0.0)
+      if (frequency <= 0.0)
         $fatal(1, "records: ripple needs +frequency_hz=");
-      period_ns = 1e9 / frequency;
       dut.filter.settle(duty);
+      pwm_running = 1;
       #(2.0 * CLOCK_NS);
       rst_n = 1'b1;
       en = 1'b1;
@@ -152,6 +197,7 @@ module warlume_model_records_tb;
         duty = 0.05;
         dut.filter.settle(duty);
       end
+      pwm_running = 1;
       #(1.0 * CLOCK_NS);
       rst_n = 1'b1;
       en = 1'b1;
@@ -176,6 +222,35 @@ module warlume_model_records_tb;
       $display("settle_100uv_ms = %.4f", (last_out_narrow - settle_start_ns) / 1e6);
       $display("final_sense_mv = %.5f", sense * 1e3);
       $display("target_mv = %.5f", (duty * reference + offset) * 1e3);
+    end else if (mode == "supply") begin
+      if (frequency <= 0.0)
+        $fatal(1, "records: supply needs +frequency_hz=");
+      if ($rtoi(period_ns) % 100 != 0)
+        $fatal(1, "records: the pwm period must be a whole number of 100 ns samples");
+      target_sense = duty * reference;
+      averaging = 1;
+      pwm_running = 1;
+
+      // the ramp as steps of the supply, then enable at its end
+      vdd_final = warlume_model_params::value("vdd_v");
+      for (int step = 1; step <= RAMP_STEPS; step++) begin
+        #(RAMP_NS / RAMP_STEPS);
+        dut.filter.supply(vdd_final * step / RAMP_STEPS);
+      end
+      vdim_ramped = vdim;
+      rst_n = 1'b1;
+      en = 1'b1;
+      #(SETTLE_RUN_NS - $realtime);
+
+      if (done !== 1'b1)
+        $fatal(1, "records: the channel never finished calibrating");
+      if (last_out_half_mv > SETTLE_RUN_NS - 2.0 * period_ns)
+        $fatal(1, "records: the period mean is still %.3f mV from D x reference at the end",
+               (period_mean - target_sense) * 1e3);
+      $display("vdim_ramped_mv = %.5f", vdim_ramped * 1e3);
+      $display("settle_1mv_ms = %.4f", last_out_1mv / 1e6);
+      $display("settle_500uv_ms = %.4f", last_out_half_mv / 1e6);
+      $display("final_mean_error_uv = %.4f", (period_mean - target_sense) * 1e6);
     end else begin
       $fatal(1, "records: unknown mode %s", mode);
     end
