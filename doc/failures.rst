@@ -84,6 +84,18 @@ Variables lost in an included control file
    vectors of the const plot, made before the first operating point, which every later plot
    can read and update.
 
+Filter check fooled by a stuck pwm
+   The ramp run's first check on the filter asked only for mid's peak-to-peak ripple over the
+   judged period. With pwm stuck high, mid's drift toward vref gave 4.4 mV peak-to-peak and
+   passed, and kh followed the preset vdim, so kh against vdim read 0.2 mV with a dead input.
+   The check now also asks that mid is back within a quarter of its ripple one period later.
+
+Records started their pwm on default settings
+   The records testbench's pwm could start before the mode had set the duty and period, so
+   its first 50 us ran at 50 % duty and some later modes' settings were missed. The pwm now
+   waits for the mode's settings. A few ripple and settling figures moved by up to 2.6 uV and
+   0.02 ms.
+
 DC sweeps slow under the sign-off command
    The sign-off command runs ngspice with ngbehavior=hsa. In that mode each point of a dc
    sweep of the channel core took about 1,000 Newton iterations against 22 without it (line
@@ -111,9 +123,13 @@ Supply ramp couples into vdim
    vdim through the gate-to-well capacitance (bench channel at tt, a copy that printed vdim
    against kl), and the filter needs milliseconds to shed it.
    Tying the well to the pair's source (tried in the same copy) removes the ramp term but
-   moved 0.8 mV onto vdim at enable, which happens far more often than a power-up. The well stays on vdd, and the channel bench holds the
-   filter at its settled values through the ramp (recovery from power-up is a record of the
-   model).
+   moved 0.8 mV onto vdim at enable, which happens far more often than a power-up. The well
+   stays on vdd. The channel bench once held the filter at its settled values through the ramp
+   with ideal bench switches, which hid the term. The function rows now start from a power-on
+   reset at full supply, the ramp run is judged on kh against vdim (row power_up_ramp, 2.2 to
+   2.6 mV of vdim off D x 200 mV in that run), and the model carries the coupling as
+   k_supply x dV (1.7e-3 to 1.8e-3 over the corners, from the records step), with the settling
+   from a ramp in doc/model_records.rst.
 
 Charge drawn from vdim at enable
    With the tail node cs pulled to vss while off, enable moved vdim by +0.59 mV at ff_hot,

@@ -103,13 +103,13 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 
 | command | what it does |
 |---|---|
-| `make channel` | main job: builds the netlists and the co-simulated sequencer, then runs the whole channel from power-up at the typical corner |
+| `make channel` | main job: builds the netlists, the co-simulated sequencer, the model and the amplifier's layout, then runs the whole channel at the typical corner from a power-on reset at full supply (row function_tt) and from a supply ramp from zero (row power_up_ramp) |
 | `make check` | the tests: sequencer and measurement tests, then the layout and `signoff run` on every configuration in signoff/, and the pending list |
 | `make layout` | draws warlume_ea with layout/warlume_ea.tcl into build/layout/ |
 | `make layout-image` | renders doc/warlume_ea_layout.png from the layout |
 | `make flow` | the sequencer from RTL to GDS in the stock OpenROAD flow, timed at the slow and fast corners, into build/flow/ |
 | `make crossings` | the crossing corners, outside CI, written to doc/crossings.rst |
-| `make model-records` | the model bench at every corner and sample, then the model's finer offset sweep, ripple and settling, outside CI, written to doc/model_records.rst |
+| `make model-records` | the model bench at every corner and sample, then the model's finer offset sweep, ripple, settling and power-up from zero, outside CI, written to doc/model_records.rst |
 | `make model-cases` | copies those runs' parameters and transistor figures into tests/cases/model_runs |
 | `make model-parameters` | the typical parts' parameters of the logic bench, tests/cases/model_parameters_tt.txt |
 | `make results` | the results tables of this README and of the datasheet, from the last `make check` |
