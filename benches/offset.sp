@@ -43,9 +43,6 @@ rhpol hpol_in hpol 50
 xbias en ib1 ib2 vdd 0 warlume_bias
 xea vdim kh out cmp vth cal pol mag4 mag3 mag2 mag1 mag0 half hpol tst atest vref kl
 + ib1 ib2 en vdd 0 warlume_ea
-* the park divider's res_xhigh_po strips overflow in the first newton steps of some operating points
-* when the solver swings enb, so park starts from 0 v
-.nodeset v(xea.park)=0
 xsink out cath src hold vdd 0 warlume_sink
 xrsense src kh kl 0 warlume_rsense
 xdet cmp cal 0 0 vdd vdd det sky130_fd_sc_hd__nand2_1

@@ -26,9 +26,6 @@ vrefsrc vref 0 0.2
 rlow logic_low 0 50
 xea vin vin out cmp vth logic_low logic_low logic_low logic_low logic_low logic_low logic_low
 + logic_low logic_low logic_low atest vref 0 ib1 ib2 en vdd 0 warlume_ea
-* the park divider's res_xhigh_po strips overflow in the first newton steps of some operating points
-* when the solver swings enb, so park starts from 0 v
-.nodeset v(xea.park)=0
 xrep vth logic_low 0 0 vdd vdd vth sky130_fd_sc_hd__nand2_1
 catest atest 0 2p
 

@@ -141,17 +141,18 @@ Charge drawn from vdim at enable
    because vdim's wire couples to fr, pm and cs (14, 12 and 9 fF in the extraction). The charge
    that balances all of this depends on the supply rather than on the pair's own gate
    voltage, and a tail parked at vdd / 5 while off left -0.05 to +0.07 mV at every corner from
-   10 to 200 mV after calibration. A divider of the filter's 1 Mohm unit (8 above the tap and
-   2 below, 10 Mohm and 0.18 uA at 1.8 V, only while en is low) now parks cs.
+   10 to 200 mV after calibration. A divider of res_high_po (16 units above the tap and 4 below,
+   2 Mohm and 0.9 uA at 1.8 V, only while en is low) now parks cs.
 
 Park divider overflowed at the operating point
-   With the park divider in the amplifier, 7 of 24 offset runs stopped with "out of range for
-   ^" in a res_xhigh_po strip's body (bench offset, every corner). The strip's resistance
-   grows with the square of its own voltage, and the first Newton steps of the operating point
-   swing the divider's feed far beyond the supply. Feeding the divider from enb instead of a
-   switch of its own left the failure in place. Every deck that holds the amplifier now sets
-   ``.nodeset`` 0 V on park (spice/warlume.spice for the channel, and the offset, trim, noise
-   and startup decks), and all 24 runs give a value.
+   The park divider was first ten res_xhigh_po strips of the filter's 1 Mohm unit. 7 of 24
+   offset runs stopped with "out of range for ^" in a strip's body (bench offset, every
+   corner). The strip's resistance grows with the square of its own voltage, and the first
+   Newton steps of an operating point swing the divider's feed far beyond the supply. Feeding
+   the divider from enb or from vdd, and a ``.nodeset`` on park, each left failures (a trim
+   run stopped the same way, and another held a false operating point at one code, 4 LSB off).
+   The divider is now twenty res_high_po strips of 100 kohm, whose model is linear, at 2 Mohm
+   and 0.9 uA at 1.8 V while en is low.
 
 nfet_g5v0d10v5 has no bin for a wide device
    A single sink device of W = 6,000 um stopped with "could not find a valid modelname",

@@ -3,7 +3,7 @@ Amplifier layout
 
 The error amplifier with its trim DAC (warlume_ea) is drawn by one Magic Tcl script,
 layout/warlume_ea.tcl, on sky130A. Transistors and guard rings are painted by procedures in the
-script. The two res_high_po resistors, the park divider's res_xhigh_po strips and the four MIM
+script. The two res_high_po resistors, the park divider's res_high_po strips and the four MIM
 capacitors come from the kit's Magic device generators. Every placement and every wire is
 computed by the script, and no router or layout library is used.
 
@@ -44,7 +44,7 @@ middle of the row, with a dummy at each end. The 12 tail units sit six on each s
 diode and the vbn source. The two mirror devices are split into 8 um fingers in ABBA order
 between dummies.
 
-The park divider's ten res_xhigh_po units (W 0.35 um, L 135.6 um) are parallel strips of one
+The park divider's twenty res_high_po units (W 0.35 um, L 100 um) are parallel strips of one
 kit cell, turned to lie along the tier, with a dummy strip at each end. The dummies have both
 ends and the body on vss, so LVS drops them as shorted. The top of the chain is fed from enb,
 which is at vdd only while en is low.
@@ -66,7 +66,7 @@ tracks in more than one channel is joined by a metal4 spine placed near its pins
 other spines and of the MIM capacitors.
 
 The park divider carries no pins and is wired by drawn shapes alone. The strips
-are chained at their ends in metal1 from enb to vss, with park between the eighth and ninth
+are chained at their ends in metal1 from enb to vss, with park between the sixteenth and seventeenth
 strip. Park runs in metal2 up through channel 2 to the source of the park switch in the sinks
 group, and the divider's substrate ring is tied to the ring of the sinks beside it. The first strip
 takes enb from its metal4 spine over the logic by a metal3 line within tier 2, below channel 2. The tracks and spines of the other nets are as before, and the coupling of inp
@@ -96,9 +96,7 @@ command                                                 result
 The layout is compared with build/xschem/warlume_ea.spice, which must be the schematic without
 estimated wire loads. The offset bench (benches/offset.sp) runs the sequencer's search on the
 extracted amplifier, one operating point a code, with the bias, sink and sense resistor
-schematics and the kit's nand2 detector. The deck sets park to 0 V with a .nodeset, as every
-deck that holds the amplifier does, because without it the divider's res_xhigh_po strips ran
-to about 1e200 V in the first Newton steps of several samples (doc/failures.rst). Its search script, benches/offset.ctl, is tested by the tests/cases/offset_* decks.
+schematics and the kit's nand2 detector. Its search script, benches/offset.ctl, is tested by the tests/cases/offset_* decks.
 
 Results
 -------

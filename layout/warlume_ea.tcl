@@ -59,9 +59,9 @@ set reference_length 277
 set reference_segments 16
 set booster_cap 7
 set reference_cap 14
-set divider_length 135.6
-set divider_units 10
-set park_units_below 2
+set divider_length 100
+set divider_units 20
+set park_units_below 4
 
 # dac unit map, bottom row first: bit number, g for the reference diode,
 # h for the upper half-cell unit (drain hx) and s for the lower one (source hx, drain dh)
@@ -534,11 +534,11 @@ proc divider_group {name} {
     start_group $name vss
     set rows [expr {$::divider_units + 2}]
     set parameters [list w $::resistor_width l $::divider_length nx $rows snake 0 guard 0]
-    lassign [measure sky130_fd_pr__res_xhigh_po_0p35 [dict replace $parameters nx 1]] strip
-    lassign [measure sky130_fd_pr__res_xhigh_po_0p35 $parameters] height length
+    lassign [measure sky130_fd_pr__res_high_po_0p35 [dict replace $parameters nx 1]] strip
+    lassign [measure sky130_fd_pr__res_high_po_0p35 $parameters] height length
     set pitch [expr {($height - $strip) / ($rows - 1)}]
     set array_x 4.0
-    place_pcell sky130_fd_pr__res_xhigh_po_0p35 $parameters $array_x 0 1
+    place_pcell sky130_fd_pr__res_high_po_0p35 $parameters $array_x 0 1
 
     # chain; the metal of the kit's end contacts reaches 2.1 um in from each end
     for {set k 1} {$k < $::divider_units} {incr k} {

@@ -7,9 +7,6 @@
 
 xbias bias_en ib1 ib2 vdd vss warlume_bias
 xea vdim kh out cmp vth cal pol mag4 mag3 mag2 mag1 mag0 half hpol tst atest vref vrefn ib1 ib2 bias_en vdd vss warlume_ea
-* the park divider's res_xhigh_po strips overflow in the first newton steps of some operating points
-* when the solver swings enb, so park starts from 0 v
-.nodeset v(xea.park)=0
 xsink gate cath src hold vdd vss warlume_sink
 xrsense src kh vrefn pgnd warlume_rsense
 
