@@ -32,8 +32,10 @@ SWEEP_REACH_MV = 14.0
 
 FULL_CODE = 31
 
-# offsets added to the input pair's inp-side thresholds, each with the code forced after its calibration:
-# full scale on the side that the search takes
+# raw offsets that the bench offset on the input pair's inp-side thresholds sets, each with the code
+# forced after its calibration: full scale on the side that the search takes. The bench offset is
+# taken from the seed's own raw offset, so that a seed's own offset never carries a search off the
+# trim range.
 INJECTED = {"minus13": -13e-3, "plus13": 13e-3}
 FORCED_CODES = {"own": FULL_CODE, "minus13": FULL_CODE, "plus13": -FULL_CODE}
 
@@ -50,7 +52,7 @@ STEP_FIGURES = (*(f"offset_{label}_v" for label in STEP_SETTINGS), "gate_v", "lo
                 "filter_ref_v", "filter_mid_offset_v", "filter_vdim_offset_v",
                 "filter_hm_re", "filter_hm_im", "filter_hv_re", "filter_hv_im",
                 "filter_current_re", "filter_current_im",
-                *(f"raw_offset_{name}_v" for name in INJECTED))
+                *(f"raw_offset_{name}_v" for name in INJECTED), *(f"injected_{name}_v" for name in INJECTED))
 FILTER_HZ = 100
 # the output in calibration is read at these offsets about the offset's balance, which span the
 # detector's threshold inside the clamps' window; the model takes the slope where the output crosses
@@ -239,6 +241,20 @@ def switch_lines(old, new, vdd, at_s, cal=True):
                    for source in before)
 
 
+# an operating point with the filter's res_xhigh_po at hundreds of volts is taken again through gmin
+# stepping alone; a direct Newton start and gmin stepping each settled one of them there in some samples
+CHECKED_OP = """op
+if abs(v(xdut.xcore.vdim) - v(vref)) gt 0.05
+  option noopiter
+  op
+  option noopiter=0
+end
+if abs(v(xdut.xcore.vdim) - v(vref)) gt 0.05
+  echo "Error: the operating point holds vdim away from the reference"
+end
+"""
+
+
 def measure(name, expression, unit=""):
     """Lines that print an expression under the name with its unit's suffix."""
     return f'let {name} = {expression}\necho "{name}{unit} = $&{name}"\n'
@@ -251,7 +267,9 @@ def step_control(vdd, fingers):
     offset = "v(xdut.xcore.kh) - v(xdut.xcore.vdim)"
     lines = []
     for label, setting in STEP_SETTINGS.items():
-        lines += [setting_lines(setting, vdd), "op\n", measure(f"offset_{label}", offset, "_v")]
+        lines += [setting_lines(setting, vdd), CHECKED_OP, measure(f"offset_{label}", offset, "_v")]
+        if label == "code0":
+            lines.append('set raw_zero = "$&offset_code0"\n')
         if setting == (0, 0):
             lines += [measure("gate", "v(xdut.gate)", "_v"),
                       measure("filter_ref", "v(vref) - v(vrefn)", "_v"),
@@ -282,12 +300,23 @@ def step_control(vdd, fingers):
               measure("filter_current_im", "imag(current)", ""),
               "alter @vrefsrc[acmag] = 0\n"]
     # raw offsets with the bench offset on the input pair, which is then taken off again
-    applied = 0.0
+    applied = "0"
     for name, vos in INJECTED.items():
-        lines += [offset_lines(fingers, vos - applied), "op\n", measure(f"raw_offset_{name}", offset, "_v")]
-        applied = vos
-    lines.append(offset_lines(fingers, -applied))
+        lines += [f"let injected_{name} = {vos:.6g} - ($raw_zero)\n",
+                  f'set injected_{name} = "$&injected_{name}"\n',
+                  f"let bench_{name} = $injected_{name} - ({applied})\n",
+                  f'set bench_{name} = "$&bench_{name}"\n',
+                  offset_lines(fingers, f"bench_{name}"), CHECKED_OP, measure(f"raw_offset_{name}", offset, "_v"),
+                  f'echo "injected_{name}_v = $injected_{name}"\n']
+        applied = f"$injected_{name}"
+    lines += [f"let bench_back = -({applied})\n", 'set bench_back = "$&bench_back"\n',
+              offset_lines(fingers, "bench_back")]
     return "".join(lines)
+
+
+def injected(values, name):
+    """The bench offset of an injected raw offset, as the step run set it."""
+    return values.get(f"injected_{name}_v", INJECTED[name])
 
 
 def cal_transfer_lines(name, setting, fingers, vdd, slope, balance=None):
@@ -301,7 +330,7 @@ def cal_transfer_lines(name, setting, fingers, vdd, slope, balance=None):
     for index, offset in enumerate(TRANSFER_V):
         if index:
             lines.append(offset_lines(fingers, (offset - TRANSFER_V[index - 1]) / slope))
-        lines += ["op\n", measure(f"{name}_cmp{index}", "v(xdut.xcore.xreg.cmp)", "_v")]
+        lines += [CHECKED_OP, measure(f"{name}_cmp{index}", "v(xdut.xcore.xreg.cmp)", "_v")]
     lines += [f"let transfer_back = -$transfer_start - {(TRANSFER_V[-1] - TRANSFER_V[0]) / slope}\n",
               'set transfer_back = "$&transfer_back"\n', offset_lines(fingers, "transfer_back")]
     return "".join(lines)
@@ -329,7 +358,7 @@ def entry_control(vdd, fingers, vos, slope):
     that the output shows its own recovery, and the sense voltage's fall while hold pulls the sink
     gate down."""
     offset = "v(xdut.xcore.kh) - v(xdut.xcore.vdim)"
-    lines = [offset_lines(fingers, vos), setting_lines((0, 0), vdd), "op\n", measure("zero_offset", offset, "_v"),
+    lines = [offset_lines(fingers, vos), setting_lines((0, 0), vdd), CHECKED_OP, measure("zero_offset", offset, "_v"),
              f"alter @{SEQUENCER}.vcal[pulse] = [ 0 {vdd} 100n 5n 5n 10u 20u ]\n",
              f"alter @{SEQUENCER}.vhold[pulse] = [ 0 {vdd} 100n 5n 5n 10u 20u ]\n",
              f"tran 5n {RECOVERY_S[-1] + 0.2e-6:.3g} 0 5n\n",
@@ -364,7 +393,7 @@ def decision_control(name, side, values, raw, vos_change, fingers, vdd):
     offset = "v(xdut.xcore.kh) - v(xdut.xcore.vdim)"
     flip = "fall" if SIDES[side] > 0 else "rise"
     lines = [offset_lines(fingers, vos_change), setting_lines((first, 0), vdd),
-             switch_lines((first, 0), (first, 0), vdd, 0, cal=False), "op\n",
+             switch_lines((first, 0), (first, 0), vdd, 0, cal=False), CHECKED_OP,
              measure(f"{name}_check_offset", offset, "_v")]
     if name.endswith("outer"):
         lines.append(cal_transfer_lines(name, (first, 0), fingers, vdd, raw_slope(values), f"{name}_check_offset"))
@@ -472,7 +501,8 @@ def write_parameters(path, values):
 
 def raw_slope(values):
     """The raw offset's change per volt of bench offset, between the two injected offsets."""
-    slope = (values["raw_offset_plus13_v"] - values["raw_offset_minus13_v"]) / (INJECTED["plus13"] - INJECTED["minus13"])
+    slope = ((values["raw_offset_plus13_v"] - values["raw_offset_minus13_v"])
+             / (injected(values, "plus13") - injected(values, "minus13")))
     if slope <= 0:
         raise BenchError("the bench offset does not move the raw offset")
     return slope
@@ -499,11 +529,11 @@ def decision_offsets(values):
     small bench offset, whose raw offset is estimated here and measured in the run, the outer ones at
     the injected offset."""
     decisions = {}
-    for side, injected in (("up", "minus13"), ("down", "plus13")):
+    for side, outer in (("up", "minus13"), ("down", "plus13")):
         vos = inner_offset(values, side)
         values[f"raw_offset_{side}_inner_v"] = values["raw_offset_v"] + vos * raw_slope(values)
         decisions[f"{side}_inner"] = (side, f"raw_offset_{side}_inner_v", vos)
-        decisions[f"{side}_outer"] = (side, f"raw_offset_{injected}_v", INJECTED[injected])
+        decisions[f"{side}_outer"] = (side, f"raw_offset_{outer}_v", injected(values, outer))
     return decisions
 
 
@@ -514,7 +544,8 @@ def model_parameters(folder, header, netlist, vdd, fingers):
                     STEP_FIGURES)
     values = filter_parameters(steps)
     values.update(step_parameters(steps))
-    for name in ("gate_v", "loop_bandwidth_hz", *(f"raw_offset_{name}_v" for name in INJECTED)):
+    for name in ("gate_v", "loop_bandwidth_hz", *(f"raw_offset_{name}_v" for name in INJECTED),
+                 *(f"injected_{name}_v" for name in INJECTED)):
         values[name] = steps[name]
 
     decisions = decision_offsets(values)
@@ -584,13 +615,13 @@ def decision_fits(entry, values, decisions, codes, own):
     return fits
 
 
-def calibrations(folder, header, netlist, parameter_file, fingers):
+def calibrations(folder, header, netlist, parameter_file, fingers, values):
     """The model's and the transistors' calibrations at the seed's own offset and at each injected
     one, each with its forced code."""
     results = {}
     for name, forced in FORCED_CODES.items():
         raw = "raw_offset_v" if name == "own" else f"raw_offset_{name}_v"
-        offset_text = "" if name == "own" else offset_lines(fingers, INJECTED[name])
+        offset_text = "" if name == "own" else offset_lines(fingers, injected(values, name))
         model = figures(run_model(folder, parameter_file, "cal", f"+forced={forced}", f"+raw={raw}",
                                   log_name=f"model_cal_{name}"),
                         ("residual_mv", "code", "forced_offset_mv"))
@@ -616,7 +647,7 @@ def main(mode):
         return 0
 
     residuals, codes, forced = {}, {}, {}
-    for name, (model, transistor) in calibrations(folder, header, netlist, parameter_file, fingers).items():
+    for name, (model, transistor) in calibrations(folder, header, netlist, parameter_file, fingers, values).items():
         suffix = "" if name == "own" else f"_{name}"
         print(f"model_residual_mv{suffix} = {model['residual_mv']:.6g}")
         print(f"transistor_residual_mv{suffix} = {transistor['residual_signed_mv']:.6g}")

@@ -68,8 +68,9 @@ bench's input_fingers and offset_lines), so it acts in calibration and regulatio
    * - raw_offset_v, step_up0_v to step_up4_v, step_down0_v to step_down4_v, half_up_v, half_down_v
      - Operating points at code 0, at each bit alone on each side and at the half cell on each
        side, kh − vdim with vdim at 200 mV and pwm high. A step is the change from code 0.
-   * - raw_offset_minus13_v, raw_offset_plus13_v
-     - Operating points at code 0 with vos at −13 and +13 mV.
+   * - raw_offset_minus13_v, raw_offset_plus13_v, injected_minus13_v, injected_plus13_v
+     - Operating points at code 0 with the bench offset vos that takes the seed's own raw offset
+       to −13 and +13 mV (vos is −13 or +13 mV less the raw offset at code 0), and that vos.
    * - gate_v, loop_bandwidth_hz
      - The sink gate at code 0, and 0.35 over the 10 to 90 % rise time of kh after one trim step.
    * - ea_gain
@@ -132,8 +133,8 @@ decision through the side's bow, at the inner decision through its raw offset.
        search decides near code 2
      - _code, _level_v (the low level for up, the high level for down), _rate, _delay_s
    * - up_outer, down_outer
-     - −13 mV (up) and +13 mV (down), the injected offsets, where the search decides near
-       code 23 with the DAC taking most of the folding current
+     - the injected offsets, which take the raw offset to −13 mV (up) and +13 mV (down), where
+       the search decides near code 23 with the DAC taking most of the folding current
      - as above, and _gain (the gain at cmp in calibration at the first near code, measured as
        for ea_gain)
 
@@ -146,7 +147,8 @@ Agreement with the transistors
 
 The model bench then calibrates three times, each on transistors (benches/cal.sp on the same
 netlist, corner and seed) and in the model: at the seed's own offset with code +31 forced
-afterwards, at vos = −13 mV with +31 forced and at vos = +13 mV with −31 forced, so that both
+afterwards, at the injected offset of the up side with +31 forced and at that of the down side
+with −31 forced, so that both
 signs' full-scale codes are compared. The transistor runs read the residual from 55 to 58 us and
 the code at 58 us, force the code at 59 us and read its offset from 65 to 68 us, where the cal
 bench reads at 66 to 71 and 87 to 92 us. The bench prints each run's residuals, held codes and
