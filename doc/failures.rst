@@ -96,6 +96,16 @@ Records started their pwm on default settings
    waits for the mode's settings. A few ripple and settling figures moved by up to 2.6 uV and
    0.02 ms.
 
+Model bench off the trim range and at a false operating point
+   After the park divider changed the order of the mismatch draws, 4 of 12 model runs stopped
+   because a seed's own raw offset of about -4 mV with -13 mV added took the up decision to
+   code 32. The bench offset is now taken from the seed's own raw offset, so that the raw
+   offset stands at -13 and +13 mV. One run then held vdim at 293 V and mid at -6.5 kV after a
+   trim setting changed (the filter's res_xhigh_po), and a direct gmin-stepping start failed
+   the same way in another sample. Each of the bench's operating points is now checked for
+   vdim within 50 mV of the reference and taken again through gmin stepping alone if not, and
+   a check that still fails stops the run.
+
 DC sweeps slow under the sign-off command
    The sign-off command runs ngspice with ngbehavior=hsa. In that mode each point of a dc
    sweep of the channel core took about 1,000 Newton iterations against 22 without it (line
