@@ -58,7 +58,8 @@ Pins
    * - en
      - digital input
      -
-     - enable; calibration runs while en is high and done is low
+     - enable; calibration runs while en is high and done is low. While en is low the channel
+       is off, and a 2 Mohm divider parks the amplifier's tail at vdd / 5 (0.9 uA at 1.8 V)
    * - rst_n
      - digital input
      -
@@ -111,6 +112,24 @@ Operating conditions
 Every figure below is taken at three corners: tt (tt, 1.8 V, 27 C, cath 1 V), ss_cold (ss,
 1.62 V, -40 C, resistors and capacitors high, cath 0.5 V) and ff_hot (ff, 1.98 V, 85 C,
 resistors and capacitors low, cath 5.5 V), with fixed mismatch seeds where a row has samples.
+
+Enable and power-up
+-------------------
+
+While en is low the bias, the amplifier and the sink are off, and the tail of the amplifier's
+input pair is held at vdd / 5 by a divider of 2 Mohm (0.9 to 1.0 uA from vdd). At that level the
+pair's gates take about as much charge from vdim when the amplifier starts as they give back,
+so enable and calibration together move vdim by at most 0.1 mV (rows enable_vdim_step,
+VDIM_STEP_FIGURE).
+
+A part powered up from zero with en already high calibrates at the first edges after rst_n
+rises. The ramp couples 2.2 to 2.6 mV into vdim through the input pair's gate-to-well
+capacitance, which the filter sheds with its own time constants, so the sense voltage follows
+vdim within RAMP_FIGURE after calibration (row power_up_ramp) and reaches D x 200 mV with the
+filter's settling from zero. From a supply ramp at zero filter voltage the sense voltage comes
+within 1 mV of D x 200 mV after POWERUP_1MV and within 0.5 mV after POWERUP_05MV (model,
+doc/model_records.rst). A supply step from 1.62 to 1.98 V and back with 1 us edges in
+regulation leaves the sense voltage within STEP_FIGURE of D x 200 mV (row supply_step).
 
 Calibration
 -----------
@@ -225,7 +244,8 @@ Layout
 ------
 
 warlume_ea, the amplifier with its trim DAC, is drawn in Magic (layout/warlume_ea.tcl), 197.6 x
-142.4 um, with common-centroid inputs and a matched unit array. It is free of DRC errors on the
+150.9 um, with common-centroid inputs, a matched unit array and the park divider's strips in
+one array. It is free of DRC errors on the
 KLayout deck and on Magic's full rules, matches its schematic in LVS, and every channel bench
 simulates its extraction (capacitance only). doc/warlume_ea_layout.rst describes it.
 

@@ -288,16 +288,21 @@ with warlume_ea extracted from its layout and the other blocks as schematics.
      - Enable at ff_hot moves vdim by 0.42 to 0.45 mV (vdim_step_mv, no row), about 22 fC on
        50 pF against the plan's 5 fC, and the step is still there after 20 periods.
      - serious
-     - Open: the tail node is to be parked near its working level while en is low.
-     - Open. The dim bench prints vdim_step_mv.
+     - The charge comes from the pair's channel and from vdim's wire couplings to fr, pm and cs,
+       and the level that balances it follows the supply. A divider of res_high_po (2 Mohm,
+       only while en is low) parks the tail at vdd / 5 (doc/failures.rst).
+     - Rows enable_vdim_step, enable_vdim_step_100khz and enable_vdim_step_full_scale_edges
+       on the dim bench, every corner and duty, -0.1 to 0.1 mV. W1_FIGURES
    * - W2
      - The function rows held the filter through ideal bench switches during the supply ramp,
        which hid the ramp's coupling into vdim through the input pair's gate-to-well
        capacitance.
      - serious
-     - Open: the function rows are to start from a power-on reset at full supply, and a ramp
-       from zero is to be judged on kh against vdim.
-     - Open.
+     - The bench switches are gone. The function rows start from a power-on reset at full
+       supply with the filter preset by an initial condition, and a second channel run ramps
+       the supply from zero through the real circuit.
+     - Rows function_tt and function (channel bench), power_up_ramp (kh against vdim after a
+       ramp from zero) and supply_step (dim bench). W2_FIGURES
    * - W3
      - No transistor calibration had searched beyond code 5. With an offset added to the input
        pair, ss_cold held -0.55 mV at a raw offset of +12.1 mV (code -23), over the stretch
@@ -389,3 +394,94 @@ Changes after the review of the finished specification
    * - The cal bench reads the residual from 52 to 57 us and the raw offset from 63 to 68 us.
      - The loop settles within about 1.5 us of the release and of the forced code, and the run
        is 24 us shorter.
+   * - While en is low the tail node cs is joined to park, the tap of a res_high_po divider
+       from enb (16 units of 100 kohm above and 4 below), in place of vss.
+     - W1. Enable and calibration move vdim by at most 0.1 mV at every corner.
+   * - The dim bench enables at 2 us and stops its clock one edge after done.
+     - About a tenth less time a run, with the same measures.
+   * - The model bench's bench offsets take the seed's own raw offset to -13 and +13 mV, and its
+       operating points are checked and taken again through gmin stepping where the filter
+       settles at hundreds of volts.
+     - The new mismatch draws carried a search off the trim range and settled one operating
+       point falsely (doc/failures.rst).
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+One reviewer read the plan's order of the work beyond the specification against the built
+channel, hunting faults at limits, errors and mode changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - X1
+     - Dark entered after 64 clocks of pwm low, with pwm sampled by the clock, misses pulses
+       of 0.5 us about half the time, and a stopped clock would hold the string dark.
+     - serious
+     - Open: the pwm edge is to be caught without the clock.
+     - Open.
+   * - X2
+     - The dark-state release rows as first worded could not fail.
+     - serious
+     - Open: release from a charged filter, judged against vdim / 10 ohm.
+     - Open.
+   * - X3
+     - Dark held through the sink's pull-down fights a saturated amplifier.
+     - serious
+     - Open: dark is to be the calibration's hold state without the search.
+     - Open.
+   * - X4
+     - LVS cannot see where on its own net a Kelvin tap lands.
+     - serious
+     - Open: the force straps are to be drawn as the kit's metal resistors.
+     - Open.
+   * - X5
+     - A ramp from zero with the filter preset at t = 0 makes the pair's gates take their
+       charge from vdim, which the chip loses in its settling from zero, so a row against
+       D x 200 mV there measures the preset.
+     - moderate
+     - The function rows start from a power-on reset at full supply, the ramp run is judged
+       on kh against vdim, a supply step in regulation is judged against D x 200 mV, and the
+       model carries the supply's coupling into vdim (k_supply) with a power-up record.
+     - Rows function_tt, function, power_up_ramp and supply_step. The model's power-up record
+       in doc/model_records.rst (make model-records). X5_FIGURES
+
+Review of the trim-range landing
+--------------------------------
+
+The landing that calibrates over the whole trim range was read with its netlists and runs,
+and with cases run on the same build outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - Y1
+     - ``make channel`` stopped on a fresh clone with "there is no file
+       build/layout/warlume_ea.gds", because only ``make check`` drew the amplifier.
+     - serious
+     - ``make channel`` builds the layout with everything else it simulates, and .ci/run runs
+       it on its clean clone before ``make check``.
+     - .ci/run. Y1_FIGURES
+   * - Y2
+     - The loop closes from a held-down gate twice at every enable, and the overshoot at the
+       first close was not asked for.
+     - moderate
+     - Open: every close is to hold 10 % over the loop's own settled value.
+     - Open.
+   * - Y3
+     - Over 30 seeds the residual reaches 0.369 mV, beyond the count-up's bound of half a step.
+     - note
+     - Open: an error budget of the residual, term by term.
+     - Open.

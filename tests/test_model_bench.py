@@ -177,6 +177,44 @@ class Decisions(unittest.TestCase):
             vos = model_bench.inner_offset(values, side)
             self.assertAlmostEqual((values["raw_offset_v"] + slope * vos) / target, 1, places=9)
 
+    def test_slope_takes_the_bench_offsets_of_the_step_run(self):
+        # a seed at -4 mV: the step run's bench offsets were -9 and +17 mV, so a slope taken over
+        # the nominal 26 mV would read 0.92 where the parts give 0.96
+        values = {"raw_offset_v": -4e-3, "raw_offset_minus13_v": -12.64e-3, "raw_offset_plus13_v": 12.32e-3,
+                  "injected_minus13_v": -9e-3, "injected_plus13_v": 17e-3}
+        self.assertAlmostEqual(model_bench.raw_slope(values), 24.96e-3 / 26e-3, places=9)
+        shifted = {**values, "injected_minus13_v": -17e-3, "injected_plus13_v": 9e-3}
+        self.assertAlmostEqual(model_bench.raw_slope(shifted), 24.96e-3 / 26e-3, places=9)
+        self.assertEqual(model_bench.injected(values, "plus13"), 17e-3)
+        self.assertEqual(model_bench.injected({}, "plus13"), 13e-3)
+
+    def test_checked_operating_point_fails_where_vdim_is_off(self):
+        # vdim 5 mV and 300 mV from a 200 mV reference, inside the channel's own hierarchy names
+        for vdim, fails in ((0.205, False), (0.5, True)):
+            deck = f"""checked operating point
+.subckt core vref
+vdimsrc vdim 0 {vdim}
+.ends
+.subckt channel vref
+xcore vref core
+.ends
+vrefsrc vref 0 0.2
+xdut vref channel
+.control
+set num_threads=1
+{model_bench.CHECKED_OP}let held = v(xdut.xcore.vdim)
+echo "held_v = $&held"
+.endc
+.end
+"""
+            with tempfile.TemporaryDirectory() as folder:
+                if fails:
+                    with self.assertRaises(model_bench.BenchError):
+                        model_bench.simulate(pathlib.Path(folder), "checked", deck)
+                else:
+                    log = model_bench.simulate(pathlib.Path(folder), "checked", deck)
+                    self.assertEqual(model_bench.figures(log, ("held_v",))["held_v"], vdim)
+
     def test_dead_bench_offset_fails(self):
         values = {"raw_offset_v": 0.2e-3, "raw_offset_minus13_v": 0.2e-3, "raw_offset_plus13_v": 0.2e-3,
                   "step_up0_v": 0.52e-3, "step_down0_v": -0.54e-3}

@@ -83,7 +83,7 @@ Figures of `.ci/run on a clean clone (make check: signoff run signoff/warlume.to
 | residual_offset: residual offset of the drawn amplifier and trim DAC after the calibration search | at most 0.75 mV | 0.32945 mV | ss_cold sample 2 | extracted amplifier |
 <!-- end of results -->
 
-The model rows compare the channel's real-number model (doc/model.rst) with the transistor calibration of the same corner and mismatch sample, at the seed's own offset and with 13 mV injected into the input pair either way, where the search decides near code 23. The logic rows come from the sequencer's RTL against the model and from its synthesised netlist in Icarus (doc/logic.rst), and the flow rows from the stock OpenROAD flow (doc/flow.rst). The datasheet, doc/datasheet.rst, holds the same table.
+The model rows compare the channel's real-number model (doc/model.rst) with the transistor calibration of the same corner and mismatch sample, at the seed's own offset and with a bench offset on the input pair that takes the raw offset to 13 mV either way, where the search decides near code 23. The logic rows come from the sequencer's RTL against the model and from its synthesised netlist in Icarus (doc/logic.rst), and the flow rows from the stock OpenROAD flow (doc/flow.rst). The datasheet, doc/datasheet.rst, holds the same table.
 
 The drawn amplifier alone, `signoff run signoff/warlume_ea.toml`: zero DRC errors (KLayout deck and Magic's full rules), LVS matched (163 devices, 23 ports), 197.6 × 142.4 µm, 1,848 fF of extracted wiring, and a residual offset after the calibration search of at most 0.329 mV (ss_cold, 8 samples a corner, limit 0.75 mV). Its bench finds the code by operating points, so it sees the DC terms of the residual. The cal bench above sees the dynamic ones as well.
 
