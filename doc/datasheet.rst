@@ -120,16 +120,16 @@ While en is low the bias, the amplifier and the sink are off, and the tail of th
 input pair is held at vdd / 5 by a divider of 2 Mohm (0.9 to 1.0 uA from vdd). At that level the
 pair's gates take about as much charge from vdim when the amplifier starts as they give back,
 so enable and calibration together move vdim by at most 0.1 mV (rows enable_vdim_step,
-VDIM_STEP_FIGURE).
+-0.077 to +0.077 mV over every corner, duty and sample of the last sign-off run).
 
 A part powered up from zero with en already high calibrates at the first edges after rst_n
 rises. The ramp couples 2.2 to 2.6 mV into vdim through the input pair's gate-to-well
 capacitance, which the filter sheds with its own time constants, so the sense voltage follows
-vdim within RAMP_FIGURE after calibration (row power_up_ramp) and reaches D x 200 mV with the
+vdim within 0.20 mV after calibration (row power_up_ramp) and reaches D x 200 mV with the
 filter's settling from zero. From a supply ramp at zero filter voltage the sense voltage comes
-within 1 mV of D x 200 mV after POWERUP_1MV and within 0.5 mV after POWERUP_05MV (model,
+within 1 mV of D x 200 mV after 2.4 to 9.8 ms and within 0.5 mV after 3.4 to 11.5 ms (model,
 doc/model_records.rst). A supply step from 1.62 to 1.98 V and back with 1 us edges in
-regulation leaves the sense voltage within STEP_FIGURE of D x 200 mV (row supply_step).
+regulation leaves the sense voltage within 0.29 mV of D x 200 mV (row supply_step).
 
 Calibration
 -----------
@@ -168,8 +168,8 @@ The clamps hold the amplifier's output within about 0.15 V of the detector's thr
 either side, so a code that takes the offset past balance flips the detector within its 1 us
 step from either direction, and the residual stays within about half a step at every code of
 the trim range. With a bench offset of -13, -7, 7 and 13 mV added to the input pair
-(range bench, extracted amplifier, 2 samples a corner) the residual is at most 0.279 mV at codes
-from -23 to +28, and with +-20 mV, beyond the range, the search holds +-31 with the half cell in
+(range bench, extracted amplifier, 2 samples a corner) the residual is at most 0.225 mV at codes
+from -31 to +22, and with +-20 mV, beyond the range, the search holds +-31 with the half cell in
 the held direction and done rises at the same edge.
 
 With a 1 MHz clock done rises 48.51 to 48.52 us after en at every corner and sample (cal bench,
@@ -181,7 +181,7 @@ reference: 0.51 to 0.56 mV at 200 mV, and half that at 100 mV. A code found with
 reference trims by the ratio of the two references.
 
 At the release that ends calibration the loop restarts from a held-down gate, and the LED
-current overshoots its settled value by 19.8 to 25.7 % at 20 mA (cal bench, the three corners
+current overshoots its settled value by 20.0 to 25.1 % at 20 mA (cal bench, the three corners
 and 8 samples each, extracted amplifier), for about a microsecond.
 
 Test mode

@@ -292,7 +292,8 @@ with warlume_ea extracted from its layout and the other blocks as schematics.
        and the level that balances it follows the supply. A divider of res_high_po (2 Mohm,
        only while en is low) parks the tail at vdd / 5 (doc/failures.rst).
      - Rows enable_vdim_step, enable_vdim_step_100khz and enable_vdim_step_full_scale_edges
-       on the dim bench, every corner and duty, -0.1 to 0.1 mV. W1_FIGURES
+       on the dim bench, every corner and duty, -0.1 to 0.1 mV. Over the 60 runs -0.077 to +0.077 mV (.ci/run on a clean clone, warlume_ea extracted, the other blocks schematics), where ff_hot gave +0.42 to +0.57 mV
+       before. The locked sense_error's worst fell to 0.310 mV (ss_cold, 200 mV, sample 2).
    * - W2
      - The function rows held the filter through ideal bench switches during the supply ramp,
        which hid the ramp's coupling into vdim through the input pair's gate-to-well
@@ -302,7 +303,8 @@ with warlume_ea extracted from its layout and the other blocks as schematics.
        supply with the filter preset by an initial condition, and a second channel run ramps
        the supply from zero through the real circuit.
      - Rows function_tt and function (channel bench), power_up_ramp (kh against vdim after a
-       ramp from zero) and supply_step (dim bench). W2_FIGURES
+       ramp from zero) and supply_step (dim bench). function_tt 0.237 mV and function
+       0.146 to 0.270 mV, power_up_ramp 0.195 to 0.200 mV, supply_step 0.233 to 0.292 mV (.ci/run on a clean clone, warlume_ea extracted, the other blocks schematics).
    * - W3
      - No transistor calibration had searched beyond code 5. With an offset added to the input
        pair, ss_cold held -0.55 mV at a raw offset of +12.1 mV (code -23), over the stretch
@@ -317,7 +319,7 @@ with warlume_ea extracted from its layout and the other blocks as schematics.
      - Bench range: a bench offset of -13, -7, 7 and 13 mV on the input pair's inp-side
        thresholds at every corner, 2 samples (rows range_residual, range_residual_stretch,
        range_code), and -20 and 20 mV at tt (rows range_full_scale_code, range_full_scale_done,
-       range_full_scale_half). Worst residual 0.279 mV (tt, -7 mV, sample 1) against 0.75 and 0.5 mV, the held
+       range_full_scale_half). Worst residual 0.225 mV (ff_hot, -13 mV, sample 2) against 0.75 and 0.5 mV, the held
        code within 1 of the code that the raw offset calls for, codes from -23 to +28, and
        +-31 with the half cell in the held direction and done at 48.51 us beyond the range. The
        same bench on the amplifier before the fix gave -0.55 mV (ss_cold, sample 1, +13 mV).
@@ -332,8 +334,8 @@ with warlume_ea extracted from its layout and the other blocks as schematics.
        23, and taken along the code.
      - Rows model_agreement, model_code_difference and model_forced_code, the worst of the
        seed's own offset and the two injected ones, 4 samples a corner. Worst 0.0085 mV (ss_cold, sample 3), the same code at all 36 calibrations
-       (-23 to -17 and 17 to 30 at the injected offsets), forced code 0.049 mV (ss_cold,
-       sample 1).
+       (-24 to -23 and 22 to 24 at the injected offsets, which now take each seed's raw offset
+       to -13 and +13 mV), forced code 0.067 mV (ss_cold, sample 1).
        tests/test_model_steps.py: a model with nominal 0.5 mV steps misses at every corner. A
        model with the rates near code 0 at full code holds the transistors' codes at all 30
        recorded injected calibrations, since the clamps' window now sets the dynamics (a
@@ -362,10 +364,8 @@ with warlume_ea extracted from its layout and the other blocks as schematics.
      - The dim bench takes the PWM frequency (pwm_khz, 20 kHz unless a row sets it), so it
        runs over the specification's range of 20 to 100 kHz.
      - Rows sense_error_100khz (100 kHz at 10, 100 and 190 mV) and
-       sense_error_full_scale_edges (190 mV at 20 kHz), every corner, 2 samples. Worst 0.422 mV (ff_hot,
-       100 kHz, 10 mV, sample 1) and 0.315 mV (ss_cold, sample 1). At 100 kHz the error is
-       read 190 us after enable, when more of the charge that enable puts on vdim (W1) is
-       left.
+       sense_error_full_scale_edges (190 mV at 20 kHz), every corner, 2 samples. Worst 0.332 mV (ss_cold,
+       100 kHz, 190 mV, sample 2) and 0.310 mV (ss_cold, sample 2).
    * - W8
      - layout/warlume_ea.tcl routes its nets with a channel router of its own, without regard
        to the symmetry of fl and fr or of inp and ing.
@@ -450,7 +450,8 @@ channel, hunting faults at limits, errors and mode changes.
        on kh against vdim, a supply step in regulation is judged against D x 200 mV, and the
        model carries the supply's coupling into vdim (k_supply) with a power-up record.
      - Rows function_tt, function, power_up_ramp and supply_step. The model's power-up record
-       in doc/model_records.rst (make model-records). X5_FIGURES
+       in doc/model_records.rst (make model-records). The ramp run leaves vdim 2.2 to 2.6 mV above
+       D x 200 mV, and kh follows vdim within 0.200 mV.
 
 Review of the trim-range landing
 --------------------------------
@@ -473,7 +474,8 @@ and with cases run on the same build outside the project.
      - serious
      - ``make channel`` builds the layout with everything else it simulates, and .ci/run runs
        it on its clean clone before ``make check``.
-     - .ci/run. Y1_FIGURES
+     - .ci/run. ``make channel`` on a fresh clone with an empty HOME took
+       1 min 19 s and ran function_tt (0.237 mV) and power_up_ramp (0.198 mV).
    * - Y2
      - The loop closes from a held-down gate twice at every enable, and the overshoot at the
        first close was not asked for.

@@ -138,7 +138,7 @@ Supply ramp couples into vdim
    with ideal bench switches, which hid the term. The function rows now start from a power-on
    reset at full supply, the ramp run is judged on kh against vdim (row power_up_ramp, 2.2 to
    2.6 mV of vdim off D x 200 mV in that run), and the model carries the coupling as
-   k_supply x dV (1.7e-3 to 1.8e-3 over the corners, from the records step), with the settling
+   k_supply x dV (1.76e-3 to 1.92e-3 over the corners, from the records step), with the settling
    from a ramp in doc/model_records.rst.
 
 Charge drawn from vdim at enable

@@ -10,27 +10,27 @@ Residual offset over the trim range
 -----------------------------------
 
 The raw offset is swept over 1601 points across the whole trim range of each run, and each point
-is calibrated by the sequencer's RTL against the model. The worst residual is 0.422 mV
-(ss_cold_sample_1), against the specification's 0.75 mV.
+is calibrated by the sequencer's RTL against the model. The worst residual is 0.393 mV
+(ss_cold_sample_4), against the specification's 0.75 mV.
 
 ================ =================== ================== ================
 run              worst residual (mV) at raw offset (mV) range swept (mV)
 ================ =================== ================== ================
-ff_hot           0.315               2.06               -16.22 to 16.28
-ff_hot_sample_1  0.352               -15.58             -16.74 to 16.95
-ff_hot_sample_2  0.303               -7.59              -15.81 to 15.97
-ff_hot_sample_3  0.306               0.48               -15.98 to 15.83
-ff_hot_sample_4  0.323               0.98               -15.73 to 15.83
-ss_cold          0.368               0.46               -16.68 to 16.84
-ss_cold_sample_1 0.422               14.25              -17.34 to 17.83
-ss_cold_sample_2 0.361               0.99               -16.22 to 16.51
-ss_cold_sample_3 0.376               0.44               -16.35 to 16.28
-ss_cold_sample_4 0.370               0.95               -15.95 to 16.12
-tt               0.325               1.55               -16.44 to 16.53
-tt_sample_1      0.352               4.97               -17.02 to 17.34
-tt_sample_2      0.295               1.03               -15.99 to 16.20
-tt_sample_3      0.313               0.48               -16.16 to 16.04
-tt_sample_4      0.344               1.99               -15.84 to 15.97
+ff_hot           0.314               2.06               -16.22 to 16.28
+ff_hot_sample_1  0.353               -14.45             -16.68 to 16.36
+ff_hot_sample_2  0.340               3.51               -15.84 to 15.79
+ff_hot_sample_3  0.345               2.54               -15.86 to 16.11
+ff_hot_sample_4  0.337               2.49               -15.71 to 15.81
+ss_cold          0.371               0.45               -16.68 to 16.83
+ss_cold_sample_1 0.376               -14.92             -17.24 to 16.74
+ss_cold_sample_2 0.388               3.56               -16.22 to 16.21
+ss_cold_sample_3 0.388               0.43               -16.14 to 16.59
+ss_cold_sample_4 0.393               0.41               -15.99 to 16.17
+tt               0.322               2.09               -16.44 to 16.53
+tt_sample_1      0.354               -14.68             -16.94 to 16.56
+tt_sample_2      0.356               3.54               -16.02 to 15.99
+tt_sample_3      0.355               1.52               -16.00 to 16.33
+tt_sample_4      0.343               2.51               -15.85 to 15.97
 ================ =================== ================== ================
 
 Filter ripple
@@ -111,9 +111,9 @@ afterwards is listed for comparison and is not part of the model.
 ======= ======= ================= =================== ===================
 corner  vdd (V) k_supply (x 1e-3) vdim over ramp (mV) step at enable (mV)
 ======= ======= ================= =================== ===================
-tt      1.80    1.736             3.108               0.076
-ss_cold 1.62    1.705             2.748               0.029
-ff_hot  1.98    1.785             3.517               0.185
+tt      1.80    1.796             3.216               -0.031
+ss_cold 1.62    1.760             2.837               -0.060
+ff_hot  1.98    1.920             3.783               -0.085
 ======= ======= ================= =================== ===================
 
 In the model the supply ramps from zero to the corner's supply in 20 us, in 200 steps that each
@@ -127,13 +127,13 @@ leakage.
 ======= ========== ==================== ============ ============== ================
 corner  D x 200 mV vdim after ramp (mV) to 1 mV (ms) to 0.5 mV (ms) final error (uV)
 ======= ========== ==================== ============ ============== ================
-tt      10 mV      3.099                3.30         4.60           -205
-tt      100 mV     3.212                6.65         7.95           -205
-tt      200 mV     3.212                7.60         8.90           -205
-ss_cold 10 mV      2.742                4.25         5.95           -201
-ss_cold 100 mV     2.811                8.55         10.25          -201
-ss_cold 200 mV     2.811                9.80         11.45          -201
-ff_hot  10 mV      3.505                2.45         3.45           -212
-ff_hot  100 mV     3.703                5.00         6.00           -212
-ff_hot  200 mV     3.703                5.70         6.70           -212
+tt      10 mV      3.205                3.25         4.60           -205
+tt      100 mV     3.318                6.65         7.95           -205
+tt      200 mV     3.318                7.60         8.90           -205
+ss_cold 10 mV      2.830                4.25         5.95           -201
+ss_cold 100 mV     2.899                8.55         10.25          -201
+ss_cold 200 mV     2.899                9.80         11.45          -201
+ff_hot  10 mV      3.766                2.40         3.40           -212
+ff_hot  100 mV     3.965                5.00         6.00           -212
+ff_hot  200 mV     3.965                5.70         6.70           -212
 ======= ========== ==================== ============ ============== ================

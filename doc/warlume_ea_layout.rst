@@ -101,19 +101,20 @@ schematics and the kit's nand2 detector. Its search script, benches/offset.ctl, 
 Results
 -------
 
-Figures of one ``signoff run signoff/warlume_ea.toml`` (8 mismatch samples a corner).
+Figures of the ``signoff run signoff/warlume_ea.toml`` of .ci/run on a clean clone (8 mismatch samples a
+corner).
 
 =========================================  ===========================================
 item                                       result
 =========================================  ===========================================
 DRC, KLayout deck and Magic full rules     no violation
-LVS                                        174 devices and 23 ports match
-cell area                                  206.5 um x 142.6 um (29,510 um²)
-wiring capacitance, whole cell             1874 fF
+LVS                                        183 devices and 23 ports match
+cell area                                  197.6 um x 150.9 um (29,870 um²)
+wiring capacitance, whole cell             1890 fF
 wiring capacitance on cmp, out             35 fF, 32 fF
-residual offset, tt                        0.272 mV at most (sample 3)
-residual offset, ss_cold                   0.274 mV at most (sample 7), limit 0.75 mV
-residual offset, ff_hot                    0.242 mV at most (sample 1)
+residual offset, tt                        0.214 mV at most (sample 3)
+residual offset, ss_cold                   0.244 mV at most (sample 3), limit 0.75 mV
+residual offset, ff_hot                    0.228 mV at most (sample 7)
 planted fault (tests/faults)               a bit-4 unit wired to bit 3, caught by LVS
 =========================================  ===========================================
 
