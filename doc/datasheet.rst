@@ -129,7 +129,7 @@ vdim within 0.20 mV after calibration (row power_up_ramp) and reaches D x 200 mV
 filter's settling from zero. From a supply ramp at zero filter voltage the sense voltage comes
 within 1 mV of D x 200 mV after 2.4 to 9.8 ms and within 0.5 mV after 3.4 to 11.5 ms (model,
 doc/model_records.rst). A supply step from 1.62 to 1.98 V and back with 1 us edges in
-regulation leaves the sense voltage within 0.29 mV of D x 200 mV (row supply_step).
+regulation leaves the sense voltage within 0.35 mV of D x 200 mV (row supply_step).
 
 Calibration
 -----------

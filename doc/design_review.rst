@@ -304,7 +304,7 @@ with warlume_ea extracted from its layout and the other blocks as schematics.
        the supply from zero through the real circuit.
      - Rows function_tt and function (channel bench), power_up_ramp (kh against vdim after a
        ramp from zero) and supply_step (dim bench). function_tt 0.237 mV and function
-       0.146 to 0.270 mV, power_up_ramp 0.195 to 0.200 mV, supply_step 0.233 to 0.292 mV (.ci/run on a clean clone, warlume_ea extracted, the other blocks schematics).
+       0.146 to 0.270 mV, power_up_ramp 0.195 to 0.200 mV, supply_step 0.067 to 0.346 mV (2 samples a corner) (.ci/run on a clean clone, warlume_ea extracted, the other blocks schematics).
    * - W3
      - No transistor calibration had searched beyond code 5. With an offset added to the input
        pair, ss_cold held -0.55 mV at a raw offset of +12.1 mV (code -23), over the stretch

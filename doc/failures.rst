@@ -106,6 +106,13 @@ Model bench off the trim range and at a false operating point
    vdim within 50 mV of the reference and taken again through gmin stepping alone if not, and
    a check that still fails stops the run.
 
+Supply step row in the datasheet's runs
+   The datasheet's dim runs leave out every row with mismatch samples and sweep vdim. The
+   supply step row had no samples, so it entered them with its 1.62 V supply and its step, and
+   its run at 200 mV failed its own check that the filter follows pwm. The row now has two
+   samples a corner, as the other dim rows have, so the datasheet's runs stay the plain dim
+   bench at each corner's supply.
+
 DC sweeps slow under the sign-off command
    The sign-off command runs ngspice with ngbehavior=hsa. In that mode each point of a dc
    sweep of the channel core took about 1,000 Newton iterations against 22 without it (line

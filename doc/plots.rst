@@ -14,7 +14,7 @@ Run: ``signoff sim signoff/warlume.toml dim --corner tt,ss_cold,ff_hot --at vdim
 
 Netlists: warlume_ea extracted from layout and warlume_d2v, warlume_bias, warlume_sink, warlume_rsense from schematics.
 
-Worst value shown: largest sense error -0.205 mV at ss_cold, vdim 100 mV (limit 1 mV).
+Worst value shown: largest sense error -0.233 mV at ss_cold, vdim 100 mV (limit 1 mV).
 
 Residual offset after calibration
 ---------------------------------
@@ -27,7 +27,7 @@ Run: ``signoff sim signoff/warlume.toml cal --corner tt,ss_cold,ff_hot --samples
 
 Netlists: warlume_ea extracted from layout and warlume_d2v, warlume_bias, warlume_sink, warlume_rsense from schematics.
 
-Worst value shown: largest residual -0.319 mV at ss_cold, sample 7 of 8 (limit 0.75 mV).
+Worst value shown: largest residual -0.382 mV at ss_cold, sample 6 of 8 (limit 0.75 mV).
 
 Trim DAC transfer
 -----------------
@@ -40,7 +40,7 @@ Run: ``signoff sim signoff/warlume.toml trim --corner tt --samples 8 --out build
 
 Netlists: warlume_ea extracted from layout and warlume_bias, warlume_sink, warlume_rsense from schematics.
 
-Worst value shown: DAC step 0.510 to 0.567 mV, half cells 0.425 to 0.521 LSB, over 8 samples at tt.
+Worst value shown: DAC step 0.518 to 0.551 mV, half cells 0.453 to 0.504 LSB, over 8 samples at tt.
 
 Regulation loop gain and phase
 ------------------------------
@@ -66,7 +66,7 @@ Run: ``signoff sim signoff/warlume.toml cal --corner tt,ss_cold,ff_hot --samples
 
 Netlists: warlume_ea extracted from layout and warlume_d2v, warlume_bias, warlume_sink, warlume_rsense from schematics.
 
-Worst value shown: sample 6 of 8 at tt: code -7, residual -0.056 mV, done after 48.51 us.
+Worst value shown: sample 1 of 8 at tt: code -8, residual +0.009 mV, done after 48.51 us.
 
 Filter ripple from the model
 ----------------------------
