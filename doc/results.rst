@@ -241,8 +241,8 @@ Figures of ``.ci/run on a clean clone (make check: signoff run signoff/warlume.t
      - extracted amplifier, other blocks schematic
    * - supply_step: sense error against duty times reference after a supply step from 1.62 V to 1.98 V and back with 1 us edges in regulation, 50% duty at 20 kHz, the supply starting at 1.62 V in place of the corner's own
      - at most 1 mV
-     - 0.29192 mV
-     - ss_cold step_mv=360 vdd=1.62
+     - 0.34592 mV
+     - ss_cold step_mv=360 vdd=1.62 sample 2
      - extracted amplifier, other blocks schematic
    * - decision_noise: amplifier input noise averaged over one 1 us decision, an estimate from .noise
      - at most 50 uV

@@ -79,7 +79,7 @@ Figures of `.ci/run on a clean clone (make check: signoff run signoff/warlume.to
 | enable_vdim_step_100khz: vdim step from before enable to after calibration, 100 kHz PWM | at least -0.1, at most 0.1 mV | -0.07739 to 0.075 mV | ss_cold pwm_khz=100 vdim_mv=100 sample 2 | extracted amplifier, other blocks schematic |
 | enable_vdim_step_full_scale_edges: vdim step from before enable to after calibration at 190 mV, 20 kHz PWM | at least -0.1, at most 0.1 mV | -0.0613 to 0.0698 mV | ff_hot vdim_mv=190 sample 1 | extracted amplifier, other blocks schematic |
 | power_up_ramp: sense node kh against vdim, both against kl, after a 20 us supply ramp from zero with en high, the filter preset at t = 0, and calibration | at most 1 mV | 0.2004 mV | ff_hot ramp_us=20 | extracted amplifier, other blocks schematic |
-| supply_step: sense error against duty times reference after a supply step from 1.62 V to 1.98 V and back with 1 us edges in regulation, 50% duty at 20 kHz, the supply starting at 1.62 V in place of the corner's own | at most 1 mV | 0.29192 mV | ss_cold step_mv=360 vdd=1.62 | extracted amplifier, other blocks schematic |
+| supply_step: sense error against duty times reference after a supply step from 1.62 V to 1.98 V and back with 1 us edges in regulation, 50% duty at 20 kHz, the supply starting at 1.62 V in place of the corner's own | at most 1 mV | 0.34592 mV | ss_cold step_mv=360 vdd=1.62 sample 2 | extracted amplifier, other blocks schematic |
 | decision_noise: amplifier input noise averaged over one 1 us decision, an estimate from .noise | at most 50 uV | 23.634 uV | tt | extracted amplifier, other blocks schematic; an estimate from .noise |
 | model_code_difference: held code of the model against the transistor calibration's, at the seed's offset and with a bench offset that takes the raw offset to 13 mV either way | at most 0 | 0 | tt sample 1 | model against the transistor calibration (extracted amplifier) |
 | model_forced_code: model against transistors, offset at a full-scale code forced in test mode, at the seed's offset and with a bench offset that takes the raw offset to 13 mV either way | at most 0.3 mV | 0.066598 mV | ss_cold sample 1 | model against the transistor calibration (extracted amplifier) |
@@ -122,7 +122,7 @@ The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45
 
 `make channel` is the main job. On a fresh clone with an empty HOME it took 1 min 19 s of wall time on eight cores (150 CPU-seconds), building everything it simulates and running its two channel runs at once.
 
-.ci/run runs `make channel` on its clean clone and then `make check`. On a clean clone with eight cores and an empty HOME the whole run took 29 min 40 s of wall time and 174.5 CPU-minutes (172.4 user and 2.1 system), and both configurations ended SIGNOFF PASS. The benches' shares were about 53 minutes for dim, 44 for model, 20 for range, 15 for cal and 7 for channel. The longest single run was the model bench at tt without mismatch (222 s while the other runs shared the cores). On two cores the same CPU time would take about 90 minutes, an estimate that was not run.
+.ci/run runs `make channel` on its clean clone and then `make check`. On a clean clone with eight cores and an empty HOME the whole run took 28 min 45 s of wall time and 173.7 CPU-minutes (171.6 user and 2.1 system), and both configurations ended SIGNOFF PASS. The benches' shares were about 49 minutes for dim, 46 for model, 22 for range, 15 for cal and 7 for channel. The longest single run was the model bench at ff_hot, sample 4 (252 s while the other runs shared the cores). On two cores the same CPU time would take about 90 minutes, an estimate that was not run.
 
 ## Files
 
