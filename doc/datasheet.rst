@@ -2,12 +2,15 @@ Warlume backlight current-sink channel
 ======================================
 
 Warlume is one LED current-sink channel of a phone power-management chip, on SKY130. A PWM
-duty D sets the LED current as D x 20 mA through analog dimming: a gated 200 mV reference and a
-two-section RC filter turn the duty into vdim = D x 200 mV, and an error amplifier drives a 5 V
-NMOS sink until a 10 ohm Kelvin sense resistor carries vdim / 10 ohm. The amplifier is never
-chopped, so the LED current carries no switching ripple from it. Its offset is removed at every
-enable by a 6-bit trim DAC that a sequencer counts up until a standard-cell detector flips, and
-the sense voltage then follows D x 200 mV within 1 mV from 10 to 200 mV.
+duty D sets the LED current through analog dimming: a gated 200 mV reference and a two-section
+RC filter turn the duty into vdim = D x 200 mV, and an error amplifier drives a 5 V NMOS sink
+until the voltage across a 10 ohm res_generic_po Kelvin sense resistor equals vdim. The LED
+current is vdim over that resistor, D x 20 mA at its nominal value, so its full scale follows the
+resistor's process corner and temperature. Calibration trims the sense voltage, not the current.
+The amplifier is never chopped, so the LED current carries no switching ripple from it. Its
+offset is removed at every enable by a 6-bit trim DAC that a sequencer counts up until a
+standard-cell detector flips, and the sense voltage then follows D x 200 mV within 1 mV from 10
+to 200 mV.
 
 Block diagram
 -------------
@@ -105,7 +108,9 @@ Operating conditions
    * - PWM frequency and duty
      - 20 to 100 kHz, 5 to 100 % (vdim 10 to 200 mV)
    * - LED current
-     - up to 20 mA (D x 200 mV over the 10 ohm sense resistor)
+     - vdim over the 10 ohm res_generic_po sense resistor, 20 mA at full scale with the resistor
+       at its nominal value and following its corner and temperature, which calibration does
+       not trim
    * - sequencer clock
      - 1 MHz
 

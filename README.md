@@ -1,6 +1,6 @@
 # Warlume
 
-Warlume is one backlight current-sink channel of a phone power-management chip, on SKY130. A PWM duty D becomes an analog reference vdim = D × 200 mV through a gated reference and a two-section RC filter. An error amplifier drives a 5 V NMOS sink until the 10 Ω Kelvin sense resistor carries vdim / 10 Ω, up to 20 mA. The amplifier is never chopped. Its offset is removed at every enable by a 6-bit trim DAC (sign and five magnitude bits) that counts up until a standard-cell detector flips, and the first code that flips is held with a half step against it.
+Warlume is one backlight current-sink channel of a phone power-management chip, on SKY130. A PWM duty D becomes an analog reference vdim = D × 200 mV through a gated reference and a two-section RC filter. An error amplifier drives a 5 V NMOS sink until the voltage across the 10 Ω res_generic_po Kelvin sense resistor equals vdim. The LED current is vdim over that resistor, up to 20 mA with the resistor at its nominal value, so its full scale follows the resistor's process corner and temperature. Calibration trims the sense voltage, not the current. The amplifier is never chopped. Its offset is removed at every enable by a 6-bit trim DAC (sign and five magnitude bits) that counts up until a standard-cell detector flips, and the first code that flips is held with a half step against it.
 
 Every analog block is a transistor-level xschem schematic, the sequencer is SystemVerilog co-simulated in ngspice, and the whole channel calibrates and regulates at every corner. The error amplifier with its trim DAC (warlume_ea) is drawn in Magic, extracted, and simulated from its extraction in every bench of the channel. The channel's real-number model takes its parameters from block runs at each corner and mismatch sample and agrees with the transistor calibration, the sequencer's RTL is checked against the model, and the sequencer goes through the stock OpenROAD flow. doc/datasheet.rst is the channel's datasheet.
 
